@@ -1,0 +1,58 @@
+* swaldo power-up with the controller acting
+.include ../cells/swaldo_core.spice
+.include controller.inc
+
+.param rload=26k ramp=0
+
+* Supply steady, or ramping over 20 us with en tied to it
+vsupply vsup 0 pwl(0 {ramp ? 0 : vdd} 20u {vdd})
+rsupply vsup vin 0.1
+ven ens 0 pwl(0 0 {ramp ? 20u : 1u} {ramp ? vdd : 0} {ramp ? 20.005u : 1.005u} {vdd})
+ren ens en 1k
+
+* Reference and 2 MHz clock
+vreference vrs 0 {vref}
+rreference vrs vref 1k
+vclock clks 0 pulse(0 {vdd} 0 3n 3n 247n 500n)
+rclock clks clk 100
+
+* Controller, regulator and load
+xctrl clk en bias_ok cmp cal eq strobe t5 t4 t3 t2 t1 t0 ready swaldo_controller
+xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb swaldo_core
+rload vout 0 {rload}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Run en at 50 uA, en at 5 mA, then the rail ramp at 1 mA
+foreach case 1 2 3
+  if $case = 1
+    alterparam rload=26k
+    alterparam ramp=0
+    set stop = 20u
+    echo "start 1e-6 stop 20e-6 rload 26e3 ground 1" > startup_{$case}.case
+  end
+  if $case = 2
+    alterparam rload=260
+    alterparam ramp=0
+    set stop = 20u
+    echo "start 1e-6 stop 20e-6 rload 260" > startup_{$case}.case
+  end
+  if $case = 3
+    alterparam rload=1.3k
+    alterparam ramp=1
+    set stop = 40u
+    echo "start 20e-6 stop 40e-6 rload 1.3e3" > startup_{$case}.case
+  end
+  reset
+  save v(vout) v(ready) i(vsupply) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+  echo "startup: case $case"
+  tran 5n $stop
+  wrdata startup_{$case}.txt v(vout) v(ready) i(vsupply) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+  destroy all
+end
+.endc
+
+.end

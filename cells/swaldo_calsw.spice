@@ -1,0 +1,39 @@
+* swaldo calibration switches
+
+.subckt swaldo_calsw vin vss cal cal_n eq eq_n out diode gate sense vref inp
+
+* S1, OTA output to pass gate
+* The PMOS half is split in two, and in calibration the shunt pulls their common node to vss. Then the gate,
+* which sits at vin in calibration, leaks into vss instead of out, and the out-side PMOS has its gate above
+* its source. A single lvt PMOS put 1.3 uA into out at ff_hot, ten times the trim LSB.
+xs1n out cal_n gate vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries the low end of the gate range
+xs1pa mid cal gate vin sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ two in series, 4.2 kOhm worst with xs1n at ss_cold
+xs1pb out cal mid vin sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xs1shunt mid cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, only sinks leakage
+
+* S3, OTA input from sense in regulation
+xs3sn inp cal_n sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ passes fb from 0 V at start-up
+xs3sp inp cal sense vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 3.4 kOhm worst, near 1 kOhm at 1.2 V
+
+* S3, OTA input from vref in calibration
+xs3rn inp cal vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static node, a few kOhm is enough
+xs3rp inp cal_n vref vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Equaliser, out to diode
+xeqn out eq diode vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 35 kOhm worst, settles 0.2 pF in 50 ns
+xeqp out eq_n diode vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ matches xeqn, 1 to 2.5 mV injected into 0.2 pF
+
+* Wire load estimates
+cwout out vss 5f
+cwgate gate vss 10f
+cwmid mid vss 5f
+cwinp inp vss 5f
+cwsense sense vss 5f
+cwvref vref vss 5f
+cwdiode diode vss 5f
+cwcal cal vss 10f
+cwcaln cal_n vss 10f
+cweq eq vss 5f
+cweqn eq_n vss 5f
+
+.ends swaldo_calsw

@@ -1,0 +1,43 @@
+* swaldo analog top
+
+.subckt swaldo_core vin vss vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb sense
+
+* Buffer the controller's outputs on vin
+xbcal cal vss vss vin vin cal_h sky130_fd_sc_hd__buf_2
+xical cal vss vss vin vin cal_n sky130_fd_sc_hd__inv_2
+xbeq eq vss vss vin vin eq_h sky130_fd_sc_hd__buf_1
+xieq eq vss vss vin vin eq_n sky130_fd_sc_hd__inv_1
+xbstrobe strobe vss vss vin vin strobe_h sky130_fd_sc_hd__buf_2
+xbt5 t5 vss vss vin vin d5 sky130_fd_sc_hd__buf_1
+xit5 t5 vss vss vin vin n5 sky130_fd_sc_hd__inv_1
+xbt4 t4 vss vss vin vin d4 sky130_fd_sc_hd__buf_1
+xit4 t4 vss vss vin vin n4 sky130_fd_sc_hd__inv_1
+xbt3 t3 vss vss vin vin d3 sky130_fd_sc_hd__buf_1
+xit3 t3 vss vss vin vin n3 sky130_fd_sc_hd__inv_1
+xbt2 t2 vss vss vin vin d2 sky130_fd_sc_hd__buf_1
+xit2 t2 vss vss vin vin n2 sky130_fd_sc_hd__inv_1
+xbt1 t1 vss vss vin vin d1 sky130_fd_sc_hd__buf_1
+xit1 t1 vss vss vin vin n1 sky130_fd_sc_hd__inv_1
+xbt0 t0 vss vss vin vin d0 sky130_fd_sc_hd__buf_1
+xit0 t0 vss vss vin vin n0 sky130_fd_sc_hd__inv_1
+
+* Buffer the outputs to the controller
+xbcmp cmp_a vss vss vin vin cmp sky130_fd_sc_hd__buf_1
+xbok ok_a vss vss vin vin bias_ok sky130_fd_sc_hd__buf_1
+
+* Bias and error amplifier
+xbias vin vss en vref ib_ota ib_dac ok_a swaldo_bias
+xota vin vss ib_ota inp vref out diode swaldo_ota
+xdac vss ib_dac out diode d5 d4 d3 d2 d1 d0 n5 n4 n3 n2 n1 n0 swaldo_dac
+
+* Calibration switches and comparator
+xsw vin vss cal_h cal_n eq_h eq_n out diode gate sense vref inp swaldo_calsw
+xsa vin vss strobe_h out diode cmp_a swaldo_strongarm
+
+* Pass device, Miller network and output
+xpass vin gate vout rep cal_n swaldo_pass
+xcomp vss gate vout rep swaldo_comp
+xdiv vout fb vss swaldo_divider
+xcout vout vss swaldo_cout
+
+.ends swaldo_core

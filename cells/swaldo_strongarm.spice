@@ -1,0 +1,60 @@
+* swaldo StrongARM comparator
+
+.subckt swaldo_strongarm vin vss clk inp inn cmp
+
+* Tail and input pair
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular Vt, off with clk low
+xinp p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest pair for least kickback
+xinn q inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest pair for least kickback
+
+* Kickback compensation
+* Each input also drives a copy of its pair device with drain and source on clk. As clk rises, the copy gives
+* back about the charge that the pair takes from the input, so the step on the high-impedance inp stays small.
+xkinp clk inp clk vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the pair device
+xkinn clk inn clk vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the pair device
+
+* Cross-coupled latch
+xnx x y p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xny y x q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpx x y vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, regenerates from 1.62 V at ss_cold
+xpy y x vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lvt, regenerates from 1.62 V at ss_cold
+
+* Reset while clk is low
+xrx x clk vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, resets over the whole low phase
+xry y clk vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp p clk vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrq q clk vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Output inverters
+* They give x and y equal loads whatever the latch holds. Driving the latch gates directly made the decision
+* follow the stored state by more than 0.5 mV.
+xisetn set x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xisetp set x vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ regular Vt for low leakage at ff_hot
+xiresetn reset y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xiresetp reset y vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ regular Vt for low leakage at ff_hot
+
+* SR latch, NOR pair, holds cmp until the next decision
+xcmpn1 cmp reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmpn2 cmp cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmpp1 cmps reset vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ regular Vt for low leakage at ff_hot
+xcmpp2 cmp cmpb cmps vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcmpbn1 cmpb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmpbn2 cmpb cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmpbp1 cmpbs set vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcmpbp2 cmpb cmp cmpbs vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Wire load estimates
+cwinp inp vss 3f
+cwinn inn vss 3f
+cwclk clk vss 5f
+cwtail tail vss 2f
+cwp p vss 2f
+cwq q vss 2f
+cwx x vss 3f
+cwy y vss 3f
+cwset set vss 2f
+cwreset reset vss 2f
+cwcmp cmp vss 5f
+cwcmpb cmpb vss 3f
+
+.ends swaldo_strongarm
