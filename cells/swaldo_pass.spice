@@ -10,7 +10,7 @@ xmrep rep gate vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=0.6 nf=2 ad=7.0 as=10.
 xms2 gate cal_n vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 3 pF to vin within 100 ns
 
 * Wire load estimates
-cwgate gate vss 60f
-cwrep rep vss 10f
+cwgate gate vin 60f $ gate bus over the pass device's n-well
+cwrep rep vin 10f
 
 .ends swaldo_pass

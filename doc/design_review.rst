@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. Rows marked *pending* name the item of ``signoff/pending`` that holds them open. Figures quoted here come from the runs that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 1
+     - From the moment cal falls, fb on the OTA's inverting input makes the loop positive through the inverting pass device, and vout stays at 0 V.
+     - Blocks every row
+     - fb reaches the diode-side input through S3 and vref drives the output-side input. The comparator and controller signs follow from that.
+     - startup bench at tt (row function_tt); trim bench
+   * - 2
+     - At ss_cold and 1.62 V, pfet_01v8's threshold leaves Mp needing a gate near 0.25 V and pushes the OTA mirror's diode node below its tail node.
+     - Blocks several rows at ss_cold
+     - Mp, its replicas, the OTA mirror, Mz, Mzb and S1's PMOS are pfet_01v8_lvt.
+     - ota and bias benches print their node voltages (``make blocks`` ran them at ss_cold); the loop bench prints gate, tail, diode and node B at each load in CI
+   * - 3
+     - At ss_cold and 5 mA, Mz on the gate side has no gate bias, so Rz grows tenfold.
+     - Blocks phase_margin at ss_cold
+     - Mz sits between node X and vout, Mzb's source is on vout, and the replica's cascode holds Mrep's drain at vout.
+     - loop bench prints V(B) at every load (0.45 V at ss_cold and 5 mA)
+   * - 4
+     - At ff_hot and 50 uA, the gate-node pole falls to 0.84 of the unity-gain frequency.
+     - Blocks phase_margin
+     - Cc of 20 pF with a 45 uA tail, 30 uA in the divider, Rz aimed below the cancelling value.
+     - loop bench at ff_hot
+   * - 5
+     - With N = 500 the replica chain's devices are under 1 um\ :sup:`2` and Rz moves by half at 1 sigma of mismatch.
+     - Eats the Rz window
+     - N = 60 here, with every chain device at 14 um\ :sup:`2`.
+     - loop bench over 10 mismatch samples, *pending* (loop-mismatch)
+   * - 6
+     - At ss_cold and 5 mA the unity-gain frequency falls, leaving under 1 dB of rejection margin at 100 kHz.
+     - Eats the psrr_100k margin
+     - Unity-gain frequency centred near 3 MHz at tt.
+     - psrr bench at ss_cold (row psrr_100k)
+   * - 7
+     - A steered bit moves the OTA current by twice its weight, so the trim step and range must both hold across the 1.54-fold temperature drift of Iu/gm1.
+     - Eats the trim range or the half-step budget
+     - Iu near 80 nA at tt from a 14-unit reference, step at most 0.5 mV and range at least 8 mV at the OTA input.
+     - dac bench over all codes at every corner (row dac_monotonic); trim bench at every corner (rows trim_step and trim_range); accuracy bench prints the code
+   * - 8
+     - At ss_cold and 1.62 V, an NMOS and a regular PMOS in S1 are both off for a gate between 0.77 and 1.0 V, which puts a 0.8 MHz pole in the loop.
+     - Blocks phase_margin at ss_cold
+     - S1 is an lvt transmission gate.
+     - calsw bench sweeps the node from 0.5 V to the rail at every corner (row s1_pole)
+   * - 9
+     - With en high while vin ramps over 20 us, the bias comes up before the OTA and comparator work, so the top bits are decided wrongly and frozen.
+     - Blocks function after a rail ramp
+     - bias_ok also needs vin above about 1.52 V, with hysteresis, and its fall restarts the search.
+     - startup bench, rail-ramp case; bias bench prints the thresholds
+   * - 10
+     - The plan's margin counted only the gate-node pole. With the mirror and fb poles at their old 15 MHz floor the margin was 44 degrees.
+     - Blocks phase_margin
+     - The margin is simulated with every pole present.
+     - loop bench at every corner
+   * - 11
+     - At ss_cold, a 14 uA tail slews the gate too slowly for a 0.1 to 5 mA step, giving about 210 mV of undershoot.
+     - Risks undershoot
+     - 45 uA tail at tt from a constant-gm bias (33 uA at ss_cold).
+     - loadstep bench at ss_cold (row undershoot)
+   * - 12
+     - Once the OTA is drawn, a planted fault in its schematic changes nothing, because the extracted netlist is simulated.
+     - Breaks the faults check
+     - The model-moving fault goes into the bias block, which is never drawn.
+     - faults check, *pending* (fault-bias-quarter-ratio)
+
+Cases from a second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - S1
+     - The DAC's bias could be left unconnected with every row still met, because the untrimmed offset and the other errors fit in 12 mV and row function has no mismatch.
+     - The trim could be dead and ship
+     - A bench powers the regulator up as drawn and with the fb input device's threshold moved 5 mV up and 5 mV down, and compares the calibrated outputs.
+     - trim bench at every corner (row trim_skew, at most 1.5 mV)
+
+Block runs at ss_cold
+---------------------
+
+Findings 2, 7 and 8 ask for each block's shortest bench at ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high). ``make blocks`` ran the bias, ota, dac, calsw and strongarm benches at tt, ss_cold and ff_hot on the schematic on 2026-12-25, and every run completed. The ss_cold results:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure at ss_cold
+     - Headroom it shows
+   * - swaldo_bias
+     - OTA reference 1.81 uA (OTA tail 33 uA), output mirror gate at 0.85 V
+     - output devices saturated with their load held at 0.9 V (current within 0.8%)
+   * - swaldo_ota
+     - tail node 0.456 V, diode node 0.903 V, gm1 408 uS, gain 37.9 dB
+     - input pair has 0.45 V across it on the diode side
+   * - swaldo_dac
+     - step 157 nA (twice Iu), range 4.95 uA, monotonic
+     - unit sinks saturated with out at 0.5 V
+   * - swaldo_calsw
+     - S1 at most 4.2 kOhm from 0.5 V to the rail, pole 163 MHz with the OTA output node
+     - above the 50 MHz floor of finding 8
+   * - swaldo_strongarm
+     - offset 0.65 mV without mismatch, 5.1 ns to decide 2 mV at 0.8 V common mode
+     - decides at both ends of its 0.8 to 1.45 V input range
+
+The loop bench prints the same nodes in the whole regulator: at ss_cold and 5 mA the gate is at 0.73 V and node B at 0.43 V, above the 0.15 V that the Iz sink needs.
