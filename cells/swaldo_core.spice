@@ -40,4 +40,12 @@ xcomp vss gate vout rep swaldo_comp
 xdiv vout fb vss swaldo_divider
 xcout vout vss swaldo_cout
 
+* Wire load estimates between the blocks
+cwgate gate vss 50f $ OTA and S1 to the pass device and Cc
+cwout out vss 20f $ OTA output to S1, the DAC and the comparator
+cwdiode diode vss 20f $ mirror diode to the DAC and the comparator
+cwfb fb vss 20f $ divider tap to S3
+cwinp inp vss 10f $ S3 to the OTA input
+cwvout vout vss 100f $ output bus from the pass device to the divider and Miller network
+
 .ends swaldo_core

@@ -18,6 +18,15 @@ OTA mirror in strong inversion could not reach the gate's range
 DC supply rejection 48 dB at ss_cold
    At 5 mA and ss_cold the gate sits near 0.72 V with the OTA tail at 0.45 V, which leaves the output-side input device little headroom, and Mp's gm times ro is only about 10 there. Widening Mp to 1440 um raised the gate and the mirror at L = 2 um raised the OTA's output resistance. psrr_dc is now 50.6 dB at ss_cold, a thin margin.
 
+Trim range 7.9 mV at ss_cold
+   With a 16-unit reference in the DAC, the trim bench found a step of 0.25 mV at the OTA input at ss_cold, so the range was 7.9 mV each way against 8 mV. The reference is now 14 units, which raises Iu by 14% at every corner. The range at ss_cold became 8.75 mV and the step at ff_hot 0.45 mV, against 0.5 mV.
+
+Operating points fell back to a transient
+   Two wire-load capacitors in the pass-device cell were tied to a node named vss, which is not one of its ports, so that node floated and the DC matrix was singular. Every whole-regulator bench then reached its operating point only through ngspice's transient fallback. The loads now go to vin, over whose n-well the gate bus runs, and the operating points converge directly.
+
+A longer input pair traded one rejection figure for the other
+   Lengthening the OTA's input pair from 2 um to 4 um raised the DC rejection at ss_cold from 50.6 dB to 52.2 dB, but its lower gm1 dropped the 100 kHz rejection there from 27.7 dB to 26.6 dB. The pair stays at 2 um, and the DC row keeps its thin margin at ss_cold until the corners are closed.
+
 Supply rejection read 40 dB at ff_hot in a test harness
    A scratch harness drove S2's gate from a fixed source instead of from vin, so supply ripple modulated S2's subthreshold leakage into the gate node. In the core the gate of S2 comes from a kit inverter on vin and follows it. The harness was corrected and the figure became 60 dB.
 
