@@ -1,4 +1,5 @@
 * swaldo controller smoke bench
+.include controller.inc
 
 .csparam vhalf={vdd/2}
 
@@ -23,15 +24,7 @@ xbok ok_a 0 0 vin vin bias_ok sky130_fd_sc_hd__buf_1
 cbias_ok bias_ok 0 5f                             $ wire load estimate and input pin
 
 * Run the controller in d_cosim
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=300p t_fall=300p
-.model invert d_inverter rise_delay=10p fall_delay=10p
-.model controller d_cosim simulation="$ROOT/build/logic/swaldo_ctrl_cosim.so" delay=500p
-
-ain [clk en bias_ok cmp] [clk_d en_d bias_ok_d cmp_d] to_logic
-actrl [clk_d en_d bias_ok_d cmp_d] [cal_n_d eq_d strobe_d t5_d t4_d t3_d t2_d t1_d t0_d ready_d] controller
-acal cal_n_d cal_d invert
-aout [cal_d eq_d strobe_d t5_d t4_d t3_d t2_d t1_d t0_d ready_d] [cal eq strobe t5 t4 t3 t2 t1 t0 ready] from_logic
+xctrl clk en bias_ok cmp cal eq strobe t5 t4 t3 t2 t1 t0 ready swaldo_controller
 
 * Buffer its outputs on vin, as the core does
 xbcal cal 0 0 vin vin cal_h sky130_fd_sc_hd__buf_2
@@ -78,10 +71,12 @@ cready_h ready_h 0 10f                            $ test pin wire, estimate
 * from one rising strobe to the next. The search then lands on 19 (010011)
 * through decisions 1 0 1 1 0 0 from the MSB down.
 bdecide decide 0 v = {vdd} * ((v(d5)*32 + v(d4)*16 + v(d3)*8 + v(d2)*4 + v(d1)*2 + v(d0)) > 19.5 * {vdd})
-ain_cmp [decide strobe_h] [decide_d strobe_h_d] to_logic
+ain_cmp [decide strobe_h] [decide_d strobe_h_d] to_bench_logic
 alatch decide_d strobe_h_d null null cmp_latch_d null decision_latch
 .model decision_latch d_dff clk_delay=200p ic=0
-aout_cmp [cmp_latch_d] [cmp_a_source] from_logic
+.model to_bench_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model from_bench_logic dac_bridge out_low=0 out_high={vdd} t_rise=300p t_fall=300p
+aout_cmp [cmp_latch_d] [cmp_a_source] from_bench_logic
 rcmp cmp_a_source cmp_a 1k
 ccmp_a cmp_a 0 5f                                 $ wire load estimate
 xbcmp cmp_a 0 0 vin vin cmp sky130_fd_sc_hd__buf_1
