@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. Rows marked *pending* name the item of ``signoff/pending`` that holds them open. Figures quoted here come from the runs that the README's results table names.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. Rows marked *pending* name the item of ``signoff/pending`` that holds them open. Figures in the table come from the CI run of commit 13b9b4b that the README's results table names. Figures in the block-run section come from ``make blocks`` at commit 41f332b.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - At ss_cold and 5 mA, Mz on the gate side has no gate bias, so Rz grows tenfold.
      - Blocks phase_margin at ss_cold
      - Mz sits between node X and vout, Mzb's source is on vout, and the replica's cascode holds Mrep's drain at vout.
-     - loop bench prints V(B) at every load (0.45 V at ss_cold and 5 mA)
+     - loop bench prints V(B) at every load (0.43 V at ss_cold and 5 mA)
    * - 4
      - At ff_hot and 50 uA, the gate-node pole falls to 0.84 of the unity-gain frequency.
      - Blocks phase_margin
@@ -94,7 +94,7 @@ Cases from a second review
 Block runs at ss_cold
 ---------------------
 
-Findings 2, 7 and 8 ask for each block's shortest bench at ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high). ``make blocks`` ran the bias, ota, dac, calsw and strongarm benches at tt, ss_cold and ff_hot on the schematic on 2026-12-25, and every run completed. The ss_cold results:
+Findings 2, 7 and 8 ask for each block's shortest bench at ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high). ``make blocks`` ran the bias, ota, dac, calsw and strongarm benches at tt, ss_cold and ff_hot on the schematic at commit 41f332b on 2026-12-25 (none of these benches holds the pass device, which is all that changed since), and every run completed. The ss_cold results:
 
 .. list-table::
    :header-rows: 1

@@ -77,7 +77,7 @@ The ground current leaves out the controller's leakage, because d_cosim draws no
 
 ## Simulation time
 
-CPU time of one run of each bench at tt, measured with `/usr/bin/time` around `signoff sim signoff/swaldo.toml BENCH --corner tt` at commit 41f332b on 2026-12-25 (the accuracy figure is half of a two-sample run):
+CPU time of one run of each bench at tt, measured with `/usr/bin/time` around `signoff sim signoff/swaldo.toml BENCH --corner tt` on 2026-12-25, at commit 41f332b for every bench but calsw and dac, which were timed at commit 13b9b4b while a CI run shared the machine. The accuracy figure is half of a two-sample run.
 
 | Bench | What it simulates | Runs in CI | CPU a run at tt |
 |---|---|---|---|
