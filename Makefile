@@ -32,6 +32,27 @@ blocks:
 	  done; \
 	done
 
+# Drawn blocks, one Magic script each
+LAYOUTS := $(basename $(notdir $(wildcard layout/swaldo_*.tcl)))
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout plots
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@echo "layout: drawing $*"
+	mkdir -p build/gds
+	$(MAGIC) layout/$*.tcl > build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
+	test -s $@
+
+# Plot each drawn block for the docs
+plots: layout
+	@for cell in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/layout_$$cell.png || exit $$?; \
+	done
+
 # ngspice's own shim between d_cosim and a Verilated model
 NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 

@@ -4,7 +4,7 @@
 .include ../cells/swaldo_dac.spice
 
 .param vgate=1.0
-.csparam vsupply={vdd}
+.csparam supply={vdd}
 
 * Supply, enable and reference
 vsupply vin 0 {vdd}
@@ -19,12 +19,25 @@ xota vin 0 ib_ota inp vref out diode swaldo_ota
 vhigh high 0 {vdd}
 xdac 0 ib_dac out diode high 0 0 0 0 0 0 high high high high high swaldo_dac
 
-* Differential input, and the output held at a gate voltage
-vdiff inp vref dc 0 ac 1
+* Differential input through the divider's source resistance, output held at a gate voltage
+vdiff inps vref dc 0 ac 1
+rfb inps inp 3.07k
 vhold out 0 {vgate}
 
 .control
 set num_threads=1
+
+* Mp's source-gate range, from 50 uA at ff_hot (0.16 V) to 5 mA at ss_cold (0.90 V), from the loop bench
+let drops = vector(3)
+let drops[0] = 0.16
+let drops[1] = 0.53
+let drops[2] = 0.90
+let gains = vector(3)
+let offsets = vector(3)
+let held = vector(2)
+let point = 0
+let side = 0
+let level = 0
 
 * Hold out at the diode node's voltage
 op
@@ -37,29 +50,55 @@ let vtail = v(xota.tail)
 let vdiode = v(diode)
 print vtail vdiode
 
-* Transconductance and output conductance there
-ac dec 10 1k 10k
-let gm = mag(i(vhold))
+* Transconductance, mirror pole and fb pole there
+ac dec 40 1k 1g
+let gm = mag(i(vhold)/v(inp))
 meas ac gm1 find gm at=1k
-set gm1_s = "$&gm1"
-dc vhold 0.4 $&vsupply 0.002
-let gout = deriv(-i(vhold))
-meas dc gout_s find gout at=$balance
-let gm1_us = $gm1_s*1e6
-let gain_db = db($gm1_s/gout_s)
-print gm1_us gain_db
+let mirror = db(v(diode)/v(inp))
+meas ac mirror_low find mirror at=1k
+let mirror_edge = mirror_low - 3.0103
+meas ac mirror_pole when mirror=mirror_edge fall=1
+let fb = db(v(inp))
+let fb_edge = -3.0103
+meas ac fb_pole when fb=fb_edge fall=1
+let gm1_us = gm1*1e6
+let mirror_pole_mhz = mirror_pole/1e6
+let fb_pole_mhz = fb_pole/1e6
+print gm1_us mirror_pole_mhz fb_pole_mhz
 
-* Input offset needed to hold out at source-gate drops that Mp sees in regulation
-foreach drop 0.9 0.6 0.4 0.2
-  let level = vsupply - $drop
-  set gate_v = "$&level"
-  alterparam vgate = $gate_v
-  reset
-  dc vdiff -0.1 0.1 0.0002
-  meas dc held when i(vhold)=0
-  let offset_mv = held*1000
-  print offset_mv
+* Offset that holds out 10 mV either side of each point of the range; the gain is the slope
+while point < 3
+  let side = 0
+  while side < 2
+    let level = supply - drops[point] + 0.02*side - 0.01
+    set gate_v = "$&level"
+    alterparam vgate = $gate_v
+    reset
+    dc vdiff -0.04 0.04 0.0001
+    meas dc crossing when i(vhold)=0
+    let held[side] = crossing
+    let side = side + 1
+  end
+  let gains[point] = db(0.02/abs(held[1] - held[0]))
+  let offsets[point] = (held[0] + held[1])*500
+  let point = point + 1
 end
+
+* Report
+let value = gains[0]
+echo "gain_top_db = $&value"
+let value = gains[1]
+echo "gain_mid_db = $&value"
+let value = gains[2]
+echo "gain_bottom_db = $&value"
+let value = vecmin(gains)
+echo "gain_db = $&value"
+let value = offsets[0]
+echo "offset_top_mv = $&value"
+let value = offsets[1]
+echo "offset_mid_mv = $&value"
+let value = offsets[2]
+echo "offset_bottom_mv = $&value"
 .endc
 
 .end
