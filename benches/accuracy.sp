@@ -27,7 +27,7 @@ xf1 force c1 0 0 vin vin t1 sky130_fd_sc_hd__and2b_1
 xf0 force c0 0 0 vin vin t0 sky130_fd_sc_hd__and2b_1
 
 * Regulator; 50 uA in the resistor, 4.95 mA more on the heavy plateaus
-xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb swaldo_core
+xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb inp inp swaldo_core
 rload vout 0 26k
 iload vout 0 pwl(0 0 20u 0 20.5u 4.95m 28u 4.95m 28.5u 0 36u 0 36.5u 4.95m 44u 4.95m 44.5u 0 48u 0)
 

@@ -3,7 +3,7 @@
 .include regulating.inc
 
 * Regulator and load
-xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb swaldo_core
+xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb inp inp swaldo_core
 iload vout 0 pwl(0 100u 4u 100u 4.2u 5m 10u 5m 10.2u 100u 16u 100u)
 
 .control

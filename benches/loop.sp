@@ -6,7 +6,7 @@
 .include regulating.inc
 
 * Regulator and load
-xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb sense swaldo_core
+xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb sense inp inp swaldo_core
 iload vout 0 {iload}
 
 * Tian probe between the divider and the OTA's feedback input

@@ -3,7 +3,7 @@
 .include regulating.inc
 
 * Regulator and load
-xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb swaldo_core
+xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb inp inp swaldo_core
 iload vout 0 5m
 
 * Ripple on the supply

@@ -18,7 +18,7 @@ rclock clks clk 100
 
 * Controller, regulator and load
 xctrl clk en bias_ok cmp cal eq strobe t5 t4 t3 t2 t1 t0 ready swaldo_controller
-xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb swaldo_core
+xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb inp inp swaldo_core
 rload vout 0 {rload}
 
 .control

@@ -1,6 +1,6 @@
 * swaldo analog top
 
-.subckt swaldo_core vin vss vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb sense
+.subckt swaldo_core vin vss vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb sense sel inp
 
 * Buffer the controller's outputs on vin
 xbcal cal vss vss vin vin cal_h sky130_fd_sc_hd__buf_2
@@ -31,12 +31,12 @@ xota vin vss ib_ota inp vref out diode swaldo_ota
 xdac vss ib_dac out diode d5 d4 d3 d2 d1 d0 n5 n4 n3 n2 n1 n0 swaldo_dac
 
 * Calibration switches and comparator
-xsw vin vss cal_h cal_n eq_h eq_n out diode gate sense vref inp swaldo_calsw
+xsw vin vss cal_h cal_n eq_h eq_n out diode gate sense vref sel swaldo_calsw
 xsa vin vss strobe_h out diode cmp_a swaldo_strongarm
 
 * Pass device, Miller network and output
 xpass vin gate vout rep cal_n swaldo_pass
-xcomp vss gate vout rep swaldo_comp
+xcomp vss gate vout rep cx swaldo_comp
 xdiv vout fb vss swaldo_divider
 xcout vout vss swaldo_cout
 
