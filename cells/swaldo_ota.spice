@@ -2,17 +2,17 @@
 
 .subckt swaldo_ota vin vss ib inp inn out diode
 
-* Tail mirror, 1:18 from the bias
+* Tail mirror, 1:24 from the bias
 xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA reference unit
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=18 ad=10.4 as=11.6 pd=46.4 ps=50.4 $ 18 units, 45 uA at tt
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=7.0 as=7.5 pd=31 ps=33.5 $ 24 units, 60 uA at tt; the mirror pole needs the current
 
 * Input pair, fb on the diode side
-xm1 diode inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=29.0 pd=84.6 ps=104.6 $ 430 uS at 22 uA; L 2 for gain and supply rejection, 160 um2 for offset
-xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=23.2 as=29.0 pd=84.6 ps=104.6 $ same as xm1
+xm1 diode inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9 $ weak inversion, 465 uS at 30 uA; L 4 for gain, 320 um2 for offset, fb pole 42 MHz
+xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9 $ same as xm1
 
 * Mirror
-xm3 diode diode vin vin sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=69.6 as=81.2 pd=247 ps=287 $ near near weak inversion, so out swings to 0.15 V below vin
-xm4 out diode vin vin sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=69.6 as=81.2 pd=247 ps=287 $ L 2 sets the gain and the supply rejection at ss_cold
+xm3 diode diode vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=6 ad=13.9 as=18.6 pd=97.7 ps=130.3 $ lvt, so out reaches 0.16 V below vin; mirror pole 47 MHz at ss_hot
+xm4 out diode vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=6 ad=13.9 as=18.6 pd=97.7 ps=130.3 $ L 2 for gain; longer costs the mirror pole
 
 * Wire load estimates
 cwout out vss 15f
