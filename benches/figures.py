@@ -8,6 +8,8 @@ import pathlib
 import sys
 
 TARGET = 1.3
+RAIL_GOOD = 1.52
+UNPOWERED = 0.4
 
 
 class FigureError(Exception):
@@ -207,43 +209,78 @@ def startup_figures(folder, vdd):
     figures = []
     for path in cases:
         case, table = read_case(path), read_table(path.with_suffix(".txt"))
-        start, stop = need(case, "start", path.name), need(case, "stop", path.name)
+        stop = need(case, "stop", path.name)
         time, vout = column(table, "time", path.name), column(table, "v(vout)", path.name)
-        final = average(time, vout, stop - 2e-6, stop)
+
+        # Count from en, or from the rail passing the supply-good trip if that comes later
+        enabled = first_rise(time, column(table, "v(en)", path.name), vdd / 2)
+        rail = column(table, "v(vin)", path.name)
+        powered = time[0] if rail[0] >= RAIL_GOOD else first_rise(time, rail, RAIL_GOOD)
+        if enabled is None or powered is None:
+            raise FigureError(f"{path.name}: en or the rail never rises")
+        start = max(enabled, powered)
+
+        # Final value at the end of the run, then the last time outside 1% of it
+        final = average(time, vout, stop - 100e-9, stop)
         ready_at = first_rise(time, column(table, "v(ready)", path.name), vdd / 2)
         settled = last_outside(time, vout, final, 0.01 * final)
-        settle = math.nan if ready_at is None else (max(ready_at, settled) - start) * 1e6
+        settle = math.nan if ready_at is None else (max(ready_at, settled, start) - start) * 1e6
         figures += [("vout_error_mv", abs(final - TARGET) * 1000), ("settle_us", settle),
                     ("peak_mv", max(vout) * 1000), ("trim_code", code(table, stop, vdd / 2, path.name))]
         if case.get("ground"):
             supply = average(time, column(table, "i(vsupply)", path.name), stop - 2e-6, stop)
             figures.append(("ground_ua", (-supply - final / need(case, "rload", path.name)) * 1e6))
+        # Current from the reference while the rail is still below 0.4 V, and its peak over the ramp
+        if case.get("ramp"):
+            ramp_end = need(case, "ramp", path.name)
+            current = column(table, "i(vreference)", path.name)
+            unpowered = [abs(value) for value, level in zip(current, rail) if level < UNPOWERED]
+            if not unpowered:
+                raise FigureError(f"{path.name}: the rail starts above {UNPOWERED} V")
+            peak = max(abs(value) for moment, value in zip(time, current) if moment <= ramp_end)
+            figures += [("vref_unpowered_ua", max(unpowered) * 1e6), ("vref_peak_ua", peak * 1e6)]
     return figures
 
 
 def trim_figures(folder, vdd):
     cases = sorted(folder.glob("trim_*.case"))
-    if len(cases) < 3:
-        raise FigureError("the trim check needs a run as drawn and two skewed runs")
     runs = []
     for path in cases:
         case, table = read_case(path), read_table(path.with_suffix(".txt"))
         stop = need(case, "stop", path.name)
         time = column(table, "time", path.name)
-        runs.append((need(case, "skew", path.name), average(time, column(table, "v(vout)", path.name), stop - 2e-6, stop),
-                     code(table, stop, vdd / 2, path.name)))
-    drawn = [run for run in runs if run[0] == 0]
-    if len(drawn) != 1:
-        raise FigureError("the trim check needs exactly one run as drawn")
-    skewed = sorted(run for run in runs if run[0] != 0)
-    figures = [("code", run[2]) for run in runs]
-    figures += [("skew_error_mv", abs(run[1] - drawn[0][1]) * 1000) for run in skewed]
-    figures.append(("trim_skew_mv", max(abs(run[1] - drawn[0][1]) * 1000 for run in skewed)))
-    (low_skew, _, low_code), (high_skew, _, high_code) = skewed[0], skewed[-1]
-    codes = high_code - low_code
-    clipped = {low_code, high_code} & {0, 63}
-    step = math.nan if clipped or codes == 0 else abs(high_skew - low_skew) * 1000 / abs(codes)
+        runs.append({"skew": need(case, "skew", path.name), "shift": case.get("shift", 0), "late": case.get("late", 0),
+                     "vout": average(time, column(table, "v(vout)", path.name), stop - 2e-6, stop),
+                     "code": code(table, stop, vdd / 2, path.name)})
+
+    # Runs with the comparator as drawn and the reference on time
+    plain = [run for run in runs if run["shift"] == 0 and not run["late"]]
+    drawn = [run for run in plain if run["skew"] == 0]
+    skewed = sorted((run for run in plain if run["skew"] != 0), key=lambda run: run["skew"])
+    if len(drawn) != 1 or len(skewed) < 2:
+        raise FigureError("the trim check needs exactly one run as drawn and two skewed runs")
+    figures = [("code", run["code"]) for run in runs]
+    figures += [("skew_error_mv", abs(run["vout"] - drawn[0]["vout"]) * 1000) for run in skewed]
+    figures.append(("trim_skew_mv", max(abs(run["vout"] - drawn[0]["vout"]) * 1000 for run in skewed)))
+    low, high = skewed[0], skewed[-1]
+    codes = high["code"] - low["code"]
+    clipped = {low["code"], high["code"]} & {0, 63}
+    step = math.nan if clipped or codes == 0 else abs(high["skew"] - low["skew"]) * 1000 / abs(codes)
     figures += [("trim_step_mv", step), ("trim_range_mv", step * 63 / 2)]
+
+    # Comparator offset and a late reference, each against the plain run at the same skew
+    def against(run):
+        same = [other for other in skewed if other["skew"] == run["skew"]]
+        if len(same) != 1:
+            raise FigureError(f"no plain run at skew {run['skew']:g} V to compare with")
+        return abs(run["vout"] - same[0]["vout"]) * 1000
+
+    shifted = [run for run in runs if run["shift"] != 0 and not run["late"]]
+    late = [run for run in runs if run["late"] and run["shift"] == 0]
+    if shifted:
+        figures.append(("comparator_shift_mv", max(against(run) for run in shifted)))
+    if late:
+        figures.append(("late_reference_mv", max(against(run) for run in late)))
     return figures
 
 

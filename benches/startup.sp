@@ -26,31 +26,32 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Run en at 50 uA, en at 5 mA, then the rail ramp at 1 mA
+* Run en at 50 uA, en at 5 mA, then the rail ramp at 1 mA, each to 40 us after en
+* The reference is up from the start, so the ramp case also shows what the reference feeds an unpowered core.
 foreach case 1 2 3
   if $case = 1
     alterparam rload=26k
     alterparam ramp=0
-    set stop = 20u
-    echo "start 1e-6 stop 20e-6 rload 26e3 ground 1" > startup_{$case}.case
+    set stop = 41u
+    echo "stop 41e-6 rload 26e3 ground 1" > startup_{$case}.case
   end
   if $case = 2
     alterparam rload=260
     alterparam ramp=0
-    set stop = 20u
-    echo "start 1e-6 stop 20e-6 rload 260" > startup_{$case}.case
+    set stop = 41u
+    echo "stop 41e-6 rload 260" > startup_{$case}.case
   end
   if $case = 3
     alterparam rload=1.3k
     alterparam ramp=1
-    set stop = 40u
-    echo "start 20e-6 stop 40e-6 rload 1.3e3" > startup_{$case}.case
+    set stop = 60u
+    echo "stop 60e-6 rload 1.3e3 ramp 20e-6" > startup_{$case}.case
   end
   reset
-  save v(vout) v(ready) i(vsupply) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+  save v(vout) v(ready) v(en) v(vin) i(vsupply) i(vreference) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
   echo "startup: case $case"
   tran 5n $stop
-  wrdata startup_{$case}.txt v(vout) v(ready) i(vsupply) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+  wrdata startup_{$case}.txt v(vout) v(ready) v(en) v(vin) i(vsupply) i(vreference) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
   destroy all
 end
 .endc

@@ -20,9 +20,30 @@ xo2 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=
 xo3 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xo4 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 
-* DAC reference, 7/4 of a unit
-xd1 ib_dac pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same bin as the unit
-xd2 ib_dac pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same bin as the unit
+* DAC reference from vref across a resistor
+* The trim step at the OTA input is Iu/gm1. The beta multiplier sets gm1 near ln(K)/R, flat in temperature,
+* so Iu comes from vref over the same resistor type rather than from the bias, whose current grows with T.
+xvn1 vdm rv vtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rv on the diode side
+xvn2 vg vref vtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2, a few mV of offset
+xvm1 vdm vdm vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 1.62 V
+xvm2 vg vdm vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 1.62 V
+xvt vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xvp rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.27 uA at tt
+xvd ib_dac vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies xvp, 1:1
+xvc vg rv sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF Miller, splits the vg and rv poles
+xvoff vg en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
+xrd1 rv rd1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ twelve in series, 0.94 MOhm; same type as the bias resistor
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd10 rd9 rd10 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd11 rd10 rd11 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd12 rd11 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * Enable
 xeni enb en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
@@ -106,6 +127,19 @@ xcmo cmpo mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 xctail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xcoff cmpo en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 
+* Reference-present comparator, cmpr low when vref is above the tap at 22/43 of vin
+* The tap sits at 0.83 to 1.06 V over the supply range, so calibration waits for the reference.
+xrin cmpr vref rtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 for offset
+xrref rmirror dv21 rtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2 for offset
+xrmd rmirror rmirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 1.45 V
+xrmo cmpr rmirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 1.45 V
+xrtail rtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xroff cmpr en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
+xrcmp cmpr vin sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, holds cmpr high through a fast rail ramp
+xr2p refgood cmpr vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the sink
+xr2n refgood nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about a quarter unit
+xr2off refgood down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
 * Second stage
 xccmp cmpo vin sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, holds cmpo high through a fast rail ramp
 xc2p vgood cmpo vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the sink, long for low leakage
@@ -113,15 +147,17 @@ xc2n vgood nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58
 xc2off vgood down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * Output gate
-* Every input reads bad while the bias is down, since down clears flow and vgood,
+* Every input reads bad while the bias is down, since down clears flow, vgood and refgood,
 * so bias_ok stays low through a rail ramp. The MIM caps hold cmpo and okb near vin
 * while their pull-ups carry no current yet.
 xgp1 okb en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 xgp2 okb flow vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 xgp3 okb vgood vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
-xgn1 okb en gn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
-xgn2 gn1 flow gn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
-xgn3 gn2 vgood vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
+xgp4 okb refgood vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
+xgn1 okb en gn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of four
+xgn2 gn1 flow gn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of four
+xgn3 gn2 vgood gn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of four
+xgn4 gn3 refgood vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of four
 xcokb okb vin sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, holds okb high through a fast rail ramp
 xokp bias_ok okb vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 xokn bias_ok okb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds bias_ok low on a fast rail ramp
@@ -140,5 +176,9 @@ cw10 vgood vss 5f
 cw11 okb vss 5f
 cw12 bias_ok vss 10f
 cw13 enb vss 5f
+cw14 vg vss 5f
+cw15 rv vss 10f
+cw16 cmpr vss 5f
+cw17 refgood vss 5f
 
 .ends swaldo_bias

@@ -182,15 +182,19 @@ class LoopTests(unittest.TestCase):
 
 
 class StartupTests(unittest.TestCase):
-    def make_case(self, folder, number, ready_at, settle_tau, start=1e-6, stop=20e-6, ground=False, code=37):
-        time = [index * 10e-9 for index in range(int(stop / 10e-9) + 1)]
+    def make_case(self, folder, number, ready_at, settle_tau, start=1e-6, stop=20e-6, ground=False, code=37, ramp=None):
+        time = [index * 10e-9 for index in range(int(round(stop / 10e-9)) + 1)]
         final = 1.302
         vout = [0.0 if moment < 12e-6 else final * (1 - math.exp(-(moment - 12e-6) / settle_tau)) for moment in time]
         ready = [VDD if moment >= ready_at else 0.0 for moment in time]
+        enable = [VDD if moment >= start else 0.0 for moment in time]
+        rail = [VDD if ramp is None else VDD * min(moment / ramp, 1.0) for moment in time]
         supply = [-(value / 26e3 + 90e-6) for value in vout]
-        write_table(folder / f"startup_{number}.txt", {"time": time, "v(vout)": vout, "v(ready)": ready,
-                                                       "i(vsupply)": supply, **bits(code, len(time))})
-        words = f"start {start} stop {stop} rload 26e3" + " ground 1" * ground
+        reference = [-1e-6 if level < 0.4 else -3e-6 if 5e-6 < moment < 5.1e-6 else 0.0 for moment, level in zip(time, rail)]
+        write_table(folder / f"startup_{number}.txt", {"time": time, "v(vout)": vout, "v(ready)": ready, "v(en)": enable,
+                                                       "v(vin)": rail, "i(vsupply)": supply, "i(vreference)": reference,
+                                                       **bits(code, len(time))})
+        words = f"stop {stop} rload 26e3" + " ground 1" * ground + ("" if ramp is None else f" ramp {ramp}")
         (folder / f"startup_{number}.case").write_text(words + "\n")
 
     def test_known_power_up(self):
@@ -210,6 +214,20 @@ class StartupTests(unittest.TestCase):
         self.assertAlmostEqual(settles[0], 17.0, delta=0.02)
         self.assertAlmostEqual(settles[1], 12 + 0.5 * math.log(100) - 1, delta=0.02)
 
+    def test_slow_creep_after_ready_counts(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.make_case(folder, 1, ready_at=11e-6, settle_tau=8e-6, stop=41e-6)
+        settle = dict(figures.startup_figures(folder, VDD))["settle_us"]
+        self.assertAlmostEqual(settle, 12 + 8 * math.log(1 / (0.01 * (1 - math.exp(-29 / 8)) + math.exp(-29 / 8))) - 1, delta=0.05)
+
+    def test_rail_ramp_counts_from_the_later_of_en_and_the_rail(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.make_case(folder, 1, ready_at=11e-6, settle_tau=0.5e-6, start=3e-6, ramp=10e-6)
+        found = dict(figures.startup_figures(folder, VDD))
+        self.assertAlmostEqual(found["settle_us"], 12 + 0.5 * math.log(100) - 10 * 1.52 / VDD, delta=0.02)
+        self.assertAlmostEqual(found["vref_unpowered_ua"], 1.0, delta=1e-6)
+        self.assertAlmostEqual(found["vref_peak_ua"], 3.0, delta=1e-6)
+
     def test_no_ready_gives_no_settling_time(self):
         folder = pathlib.Path(tempfile.mkdtemp())
         self.make_case(folder, 1, ready_at=1.0, settle_tau=1e-6)
@@ -218,14 +236,14 @@ class StartupTests(unittest.TestCase):
 
     def test_missing_table_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp())
-        (folder / "startup_1.case").write_text("start 1e-6 stop 20e-6 rload 26e3\n")
+        (folder / "startup_1.case").write_text("stop 20e-6 rload 26e3\n")
         with self.assertRaises(figures.FigureError):
             figures.startup_figures(folder, VDD)
 
     def test_window_outside_the_run_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp())
         self.make_case(folder, 1, ready_at=11e-6, settle_tau=1e-6)
-        (folder / "startup_1.case").write_text("start 1e-6 stop 40e-6 rload 26e3\n")
+        (folder / "startup_1.case").write_text("stop 40e-6 rload 26e3\n")
         with self.assertRaises(figures.FigureError):
             figures.startup_figures(folder, VDD)
 
@@ -255,6 +273,17 @@ class TrimTests(unittest.TestCase):
         folder = self.make_runs({"0": (1.3, 40), "5e-3": (1.3, 63), "-5e-3": (1.3, 20)})
         found = dict(figures.trim_figures(folder, VDD))
         self.assertTrue(math.isnan(found["trim_step_mv"]))
+
+    def test_comparator_and_late_reference_against_the_same_skew(self):
+        folder = self.make_runs({"0": (1.3010, 31), "5e-3": (1.3012, 47), "-5e-3": (1.3005, 15)})
+        time = [index * 100e-9 for index in range(201)]
+        for run, (words, vout) in enumerate((("shift 1", 1.3015), ("shift -1", 1.3010), ("late 1", 1.3020))):
+            write_table(folder / f"trim_{run + 3}.txt", {"time": time, "v(vout)": [vout] * len(time), **bits(47, len(time))})
+            (folder / f"trim_{run + 3}.case").write_text(f"skew 5e-3 {words} stop 20e-6\n")
+        found = dict(figures.trim_figures(folder, VDD))
+        self.assertAlmostEqual(found["comparator_shift_mv"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(found["late_reference_mv"], 0.8, delta=1e-6)
+        self.assertAlmostEqual(found["trim_skew_mv"], 0.5, delta=1e-6)
 
     def test_missing_run_as_drawn_fails(self):
         folder = self.make_runs({"1e-3": (1.3, 31), "5e-3": (1.3, 47), "-5e-3": (1.3, 15)})
