@@ -5,7 +5,7 @@
 .param skew=0 late=0
 
 * Supply, reference, clock and enable
-* The late reference ramps from 3 to 9 us, after en.
+* The late reference ramps from 3 to 9 us, after en. Each run lasts 40 us after en or more.
 vsupply vsup 0 {vdd}
 rsupply vsup vin 0.1
 vreference vrs 0 pwl(0 {late ? 0 : vref} 3u {late ? 0 : vref} 9u {vref})
@@ -34,7 +34,7 @@ foreach run 0 1 2 3 4 5
   set skew = 5e-3
   set shift = 0
   set late = 0
-  set stop = 20e-6
+  set stop = 41e-6
   if $run = 0
     set skew = 0
   end
@@ -49,7 +49,7 @@ foreach run 0 1 2 3 4 5
   end
   if $run = 5
     set late = 1
-    set stop = 30e-6
+    set stop = 50e-6
   end
   alterparam skew = $skew
   alterparam late = $late
