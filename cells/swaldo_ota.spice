@@ -14,10 +14,4 @@ xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82
 xm3 diode diode vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=6 ad=13.9 as=18.6 pd=97.7 ps=130.3 $ lvt, so out reaches 0.16 V below vin; mirror pole 47 MHz at ss_hot
 xm4 out diode vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=6 ad=13.9 as=18.6 pd=97.7 ps=130.3 $ L 2 for gain; longer costs the mirror pole
 
-* Wire load estimates
-cwout out vss 15f
-cwdiode diode vss 15f
-cwtail tail vss 10f
-cwinp inp vss 10f
-
 .ends swaldo_ota
