@@ -29,7 +29,6 @@ lines += ["", "* Dummy in the 64th array position",
           f"xsdummy mdummy vss vss vss {SINK}",
           f"xddummy vss vss mdummy vss {SWITCH}",
           f"xodummy vss vss mdummy vss {SWITCH}",
-          "", "* Wire load estimates", "cwib ib vss 20f", "cwout out vss 10f", "cwdiode diode vss 10f",
           "", ".ends swaldo_dac", ""]
 pathlib.Path(__file__).with_suffix(".spice").write_text("\n".join(lines))
 print("wrote 63 array positions and a dummy")

@@ -229,9 +229,4 @@ xsdummy mdummy vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.12
 xddummy vss vss mdummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xodummy vss vss mdummy vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire load estimates
-cwib ib vss 20f
-cwout out vss 10f
-cwdiode diode vss 10f
-
 .ends swaldo_dac
