@@ -1,10 +1,10 @@
 # swaldo build
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ss_hot ff_hot
 BLOCK_BENCHES := bias ota dac calsw strongarm
 
-.PHONY: all startup check test blocks
+.PHONY: all startup check test blocks accuracy-100 crossings
 
 # Build the controller's library and power the regulator up at tt
 all: startup
@@ -17,7 +17,7 @@ check:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # Run every sign-off configuration, whole
-test: logic check
+test: logic layout check
 	@for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
 	  signoff run $$config || exit $$?; \
@@ -28,7 +28,7 @@ blocks:
 	@for bench in $(BLOCK_BENCHES); do \
 	  for corner in $(CORNERS); do \
 	    echo "blocks: $$bench at $$corner"; \
-	    signoff sim signoff/swaldo.toml $$bench --corner $$corner --out build/signoff/blocks.$$bench.$$corner || exit $$?; \
+	    signoff sim signoff/swaldo.toml $$bench --corner $$corner --samples 0 --out build/signoff/blocks.$$bench.$$corner || exit $$?; \
 	  done; \
 	done
 
@@ -44,6 +44,7 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl
 	@echo "layout: drawing $*"
 	mkdir -p build/gds
+	rm -f $@
 	$(MAGIC) layout/$*.tcl > build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
 	test -s $@
 
@@ -52,6 +53,14 @@ plots: layout
 	@for cell in $(LAYOUTS); do \
 	  $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/layout_$$cell.png || exit $$?; \
 	done
+
+# Record 100 mismatch samples of the accuracy bench at ss_cold and ff_hot, outside CI
+accuracy-100: logic
+	python3 benches/record_accuracy.py
+
+# Record the benches at the crossings of the corners, outside CI
+crossings: logic
+	python3 benches/record_crossings.py
 
 # ngspice's own shim between d_cosim and a Verilated model
 NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)

@@ -60,12 +60,12 @@ foreach load 50u 100u 300u 1m 2.5m 5m
   destroy all
 end
 
-* Report Rz gm(Mp) at both ends and its worst distance from (W/L)p/(W/L)z = 10.9
+* Report Rz gm(Mp) at both ends and its worst distance from the aim of 9.4, 0.75 of the value that puts the zero on the output pole
 let value = products[0]
 echo "rz_gm_light = $&value"
 let value = products[5]
 echo "rz_gm_heavy = $&value"
-let value = vecmax(abs(products/10.9 - 1))*100
+let value = vecmax(abs(products/9.4 - 1))*100
 echo "rz_tracking_pct = $&value"
 .endc
 

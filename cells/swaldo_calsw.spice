@@ -16,22 +16,16 @@ xs3sn inp cal_n sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16
 xs3sp inp cal sense vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 3.4 kOhm worst, near 1 kOhm at 1.2 V
 
 * S3, OTA input from vref in calibration
-* The PMOS's drain diffusion sits in an n-well on vin, so a reference that is up before the rail forward-biases
-* it. The series resistor carries no DC current in operation and holds that current under 1 uA.
-xrv1 vref rv1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ fourteen in series, 1.1 MOhm; 1.4 us with the OTA input
-xrv2 rv1 rv2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv3 rv2 rv3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv4 rv3 rv4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv5 rv4 rv5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv6 rv5 rv6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv7 rv6 rv7 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv8 rv7 rv8 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv9 rv8 rv9 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv10 rv9 rv10 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv11 rv10 rv11 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv12 rv11 rv12 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv13 rv12 rv13 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrv14 rv13 vrefr vss sky130_fd_pr__res_high_po w=0.35 l=80
+* The PMOS's drain diffusion sits in an n-well on vin, so a reference that is up before the rail would
+* forward-bias it. The series resistor limits that current below 1 uA, and once the rail is up a PMOS with
+* its well on vref bypasses the resistor, so the input is not left on 2.4 MOhm to recover from kickback.
+xrv1 vref rv1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=80 $ four in series, 2.4 MOhm at tt
+xrv2 rv1 rv2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
+xrv3 rv2 rv3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
+xrv4 rv3 vrefr vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
+xbyp vrefr bypass vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.2 V of drive, under 20 kOhm; long, so it leaks little while off
+xbyu bypass vin vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the bypass off until vin nears vref; outdrives xbyd
+xbyd bypass vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns the bypass on once xbyu is off
 xs3rn inp cal vrefr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static node, a few kOhm is enough
 xs3rp inp cal_n vrefr vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -46,6 +40,7 @@ cwmid mid vss 5f
 cwinp inp vss 5f
 cwsense sense vss 5f
 cwvref vrefr vss 5f
+cwbypass bypass vss 2f
 cwdiode diode vss 5f
 cwcal cal vss 10f
 cwcaln cal_n vss 10f

@@ -22,7 +22,7 @@ module swaldo_ctrl (
     } state_t;
 
     state_t     state;
-    logic [3:0] settle_count;
+    logic [1:0] settle_count;
     logic [2:0] bit_index;
     logic [1:0] sync;
     logic       request_n;
@@ -54,17 +54,15 @@ module swaldo_ctrl (
     always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
             state        <= SETTLE;
-            settle_count <= 4'd0;
+            settle_count <= 2'd0;
             bit_index    <= 3'd0;
             trim         <= 6'd0;
             eq           <= 1'b0;
         end else begin
             case (state)
-                // Wait sixteen clocks before the first trial. The OTA input follows vref through
-                // S3's 1.1 MOhm series resistor, about 1.4 us, and bias_ok may rise with vref.
                 SETTLE: begin
-                    settle_count <= settle_count + 4'd1;
-                    if (settle_count == 4'd15) begin
+                    settle_count <= settle_count + 2'd1;
+                    if (settle_count == 2'd3) begin
                         state     <= TRIAL;
                         bit_index <= 3'd5;
                         trim[5]   <= 1'b1;
