@@ -74,7 +74,7 @@ while point < 3
     set gate_v = "$&level"
     alterparam vgate = $gate_v
     reset
-    dc vdiff -0.04 0.04 0.0001
+    dc vdiff -0.04 0.04 0.0005
     meas dc crossing when i(vhold)=0
     let held[side] = crossing
     let side = side + 1
