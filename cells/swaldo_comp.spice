@@ -26,9 +26,4 @@ xmcas d1 b rep rep sky130_fd_pr__pfet_01v8_lvt w=24 l=0.6 nf=2 ad=7.0 as=10.4 pd
 xmn1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=8.7 pd=21.2 ps=41.2 $ 100 uA at 5 mA load with 0.2 V of Vds
 xmn2 b d1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=8.7 pd=21.2 ps=41.2 $ same as xmn1
 
-* Wire load estimates
-cwx x vss 0.4p $ bottom plate of Cc and its wiring
-cwb b vss 20f
-cwd1 d1 vss 10f
-
 .ends swaldo_comp
