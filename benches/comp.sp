@@ -89,11 +89,11 @@ let gm_heavy = -real(i(vsensegh)/(v(gategh) - v(vingh)))
 let rz_light = real(v(xrl) - v(voutrl))
 let rz_heavy = real(v(xrh) - v(voutrh))
 
-* Judge the product against (W/L)p/(W/L)z
+* Judge the product against its aim of 9.4
 let rz_gm_light = rz_light*gm_light
 let rz_gm_heavy = rz_heavy*gm_heavy
-let error_light = abs(rz_gm_light/10.9 - 1)*100
-let error_heavy = abs(rz_gm_heavy/10.9 - 1)*100
+let error_light = abs(rz_gm_light/9.4 - 1)*100
+let error_heavy = abs(rz_gm_heavy/9.4 - 1)*100
 let rz_tracking = error_light
 if error_heavy > error_light
   let rz_tracking = error_heavy

@@ -59,16 +59,16 @@ rect m4 0.395 95.0 130.205 98.0
 # Place the pfets in a row and the Iz mirror below them
 set top 21.5
 set bottom 7.0
-place sky130_fd_pr__pfet_01v8_lvt xmz 107.0 $top 5.465 6.83 w 12 l 0.6 nf 11
-place sky130_fd_pr__pfet_01v8_lvt xmzb 115.9 $top 1.46 6.83 w 12 l 0.6 nf 2
-place sky130_fd_pr__pfet_01v8_lvt xmcas 120.75 $top 1.46 6.83 w 12 l 0.6 nf 2
-place sky130_fd_pr__nfet_01v8 xmn2 115.9 $bottom 1.86 5.785 w 10 l 1 nf 2
-place sky130_fd_pr__nfet_01v8 xmn1 120.75 $bottom 1.86 5.785 w 10 l 1 nf 2
+place sky130_fd_pr__pfet_01v8_lvt xmz 108.78 $top 7.245 6.83 w 12 l 0.6 nf 15
+place sky130_fd_pr__pfet_01v8_lvt xmzb 119.46 $top 1.46 6.83 w 12 l 0.6 nf 2
+place sky130_fd_pr__pfet_01v8_lvt xmcas 124.31 $top 1.46 6.83 w 12 l 0.6 nf 2
+place sky130_fd_pr__nfet_01v8 xmn2 119.46 $bottom 1.86 5.785 w 10 l 1 nf 2
+place sky130_fd_pr__nfet_01v8 xmn1 124.31 $bottom 1.86 5.785 w 10 l 1 nf 2
 puts "swaldo_comp: placed [llength [cellname list childinst swaldo_comp]] instances"
 
 # Tie each guard ring to the source strip beside it
 rect li 101.55 20.5 102.1 22.5
-foreach x {115.9 120.75} {
+foreach x {119.46 124.31} {
     rect li [expr {$x - 1.45}] 20.5 [expr {$x - 0.9}] 22.5
     rect li [expr {$x + 0.9}] 20.5 [expr {$x + 1.45}] 22.5
     rect li [expr {$x - 1.85}] 6.0 [expr {$x - 1.2}] 8.0
@@ -76,35 +76,35 @@ foreach x {115.9 120.75} {
 }
 
 # Join the gates of Mz, Mzb and Mcas (node B) above and below the fingers
-rect m1 102.27 27.705 121.475 27.935
-rect m1 102.27 15.065 121.475 15.295
+rect m1 102.27 27.705 125.035 27.935
+rect m1 102.27 15.065 125.035 15.295
 
 # Join the mirror gates (d1) above and below
-rect m1 114.775 12.16 121.875 12.39
-rect m1 114.775 1.61 121.875 1.84
+rect m1 118.335 12.16 125.435 12.39
+rect m1 118.335 1.61 125.435 1.84
 
 # Close the diodes Mzb and xmn1
-rect m1 115.785 15.2 116.015 15.6
-rect m1 120.635 11.9 120.865 12.3
+rect m1 119.345 15.2 119.575 15.6
+rect m1 124.195 11.9 124.425 12.3
 
 # Strap the sources on met2 (vout, rep and vss)
-rect m2 101.9 25.5 117.1 27.0
-rect m2 119.6 25.5 121.9 27.0
-rect m2 114.4 2.1 122.3 3.6
-set vout_strips {115.01 116.79}
-for {set k 0} {$k < 12} {incr k 2} {
+rect m2 101.9 25.5 120.66 27.0
+rect m2 123.16 25.5 125.46 27.0
+rect m2 117.96 2.1 125.86 3.6
+set vout_strips {118.57 120.35}
+for {set k 0} {$k < 16} {incr k 2} {
     lappend vout_strips [expr {102.105 + 0.89 * $k}]
 }
-foreach x [concat $vout_strips 119.86 121.64] {
+foreach x [concat $vout_strips 123.42 125.2] {
     rect via1 [expr {$x - 0.13}] 25.7 [expr {$x + 0.13}] 26.8
 }
-foreach x {114.61 117.19 119.46 122.04} {
+foreach x {118.17 120.75 123.02 125.6} {
     rect via1 [expr {$x - 0.13}] 2.3 [expr {$x + 0.13}] 3.4
 }
 
 # Strap Mz's drains (X) on met2, and take them up to the bottom plates
-rect m2 99.0 16.0 112.1 17.5
-for {set k 1} {$k < 12} {incr k 2} {
+rect m2 99.0 16.0 115.66 17.5
+for {set k 1} {$k < 16} {incr k 2} {
     set x [expr {102.105 + 0.89 * $k}]
     rect via1 [expr {$x - 0.13}] 16.2 [expr {$x + 0.13}] 17.3
 }
@@ -112,17 +112,17 @@ rect m3 98.0 16.0 101.0 17.5
 rect via2 99.4 16.35 100.4 17.15
 
 # Take Mzb's drain down to xmn2 (node B), and Mcas's down to xmn1 (d1)
-foreach x {115.9 120.75} {
+foreach x {119.46 124.31} {
     rect m2 [expr {$x - 0.2}] 9.4 [expr {$x + 0.2}] 17.5
     rect via1 [expr {$x - 0.13}] 16.2 [expr {$x + 0.13}] 17.3
     rect via1 [expr {$x - 0.13}] 9.6 [expr {$x + 0.13}] 10.7
 }
 
 # Label the ports
-pin vss m2 1 114.45 2.4 115.5 3.3
+pin vss m2 1 118.01 2.4 119.06 3.3
 pin gate m4 2 2.0 93.9 12.0 94.6
 pin vout m2 3 102.5 25.8 104.0 26.7
-pin rep m2 4 120.0 25.8 121.5 26.7
+pin rep m2 4 123.56 25.8 125.06 26.7
 pin x m2 5 102.8 16.3 104.3 17.2
 
 # Write the GDS
