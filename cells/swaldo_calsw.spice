@@ -18,11 +18,27 @@ xs3sp inp cal sense vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 p
 * S3, OTA input from vref in calibration
 * The PMOS's drain diffusion sits in an n-well on vin, so a reference that is up before the rail would
 * forward-bias it. The series resistor limits that current below 1 uA, and once the rail is up a PMOS with
-* its well on vref bypasses the resistor, so the input is not left on 2.4 MOhm to recover from kickback.
-xrv1 vref rv1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=80 $ four in series, 2.4 MOhm at tt
-xrv2 rv1 rv2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
-xrv3 rv2 rv3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
-xrv4 rv3 vrefr vss sky130_fd_pr__res_xhigh_po w=0.35 l=80
+* its well on vref bypasses the resistor, so the input is not left on 1.6 MOhm to recover from kickback.
+xrv1 vref rv1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ twenty in series, 1.6 MOhm at tt
+xrv2 rv1 rv2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv3 rv2 rv3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv4 rv3 rv4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv5 rv4 rv5 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv6 rv5 rv6 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv7 rv6 rv7 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv8 rv7 rv8 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv9 rv8 rv9 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv10 rv9 rv10 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv11 rv10 rv11 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv12 rv11 rv12 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv13 rv12 rv13 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv14 rv13 rv14 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv15 rv14 rv15 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv16 rv15 rv16 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv17 rv16 rv17 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv18 rv17 rv18 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv19 rv18 rv19 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrv20 rv19 vrefr vss sky130_fd_pr__res_high_po w=0.35 l=80
 xbyp vrefr bypass vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.2 V of drive, under 20 kOhm; long, so it leaks little while off
 xbyu bypass vin vref vref sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the bypass off until vin nears vref; outdrives xbyd
 xbyd bypass vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, turns the bypass on once xbyu is off
