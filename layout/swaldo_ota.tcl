@@ -88,9 +88,9 @@ proc pin {name layer index x1 y1 x2 y2} {
 set row1 13.5
 set row2 0.0
 set tail_row -9.0
-set mirror_row 31.5
+set mirror_row 33.5
 set ring_x 23.0
-set well_x 17.1
+set well_x 30.85
 
 # Place the input pair, ABBA over BAAB, with a dummy at each row end
 # Each dummy has its gate and both sides on vss, so that LVS drops it as shorted.
@@ -102,8 +102,8 @@ foreach {name x y} [list dummy_top_left -$dummy_x $row1 dummy_top_right $dummy_x
     place sky130_fd_pr__nfet_01v8 $name $x $y w 10 l 4 nf 1 guard 0
 }
 
-# Place the mirror, one vin dummy finger at each end
-place sky130_fd_pr__pfet_01v8_lvt mirror 0 $mirror_row w 16 l 2 nf 14 guard 0
+# Place the mirror, 12 fingers of 20 um each and one vin dummy finger at each end
+place sky130_fd_pr__pfet_01v8_lvt mirror 0 $mirror_row w 20 l 2 nf 26 guard 0
 
 # Place the tail, its reference unit and a dummy at each end in one row
 # The dummy beside the reference shares its drain, so it has all three terminals on ib
@@ -122,8 +122,8 @@ tap p -$ring_x $ring_bottom -$ring_x $ring_top
 tap p $ring_x $ring_bottom $ring_x $ring_top
 
 # Draw the mirror's n-well and its vin tap ring
-set well_top [expr {$mirror_row + 9.3}]
-set well_bottom [expr {$mirror_row - 9.7}]
+set well_top [expr {$mirror_row + 11.3}]
+set well_bottom [expr {$mirror_row - 11.7}]
 rect nwell [expr {-$well_x - 0.6}] [expr {$well_bottom - 0.6}] [expr {$well_x + 0.6}] [expr {$well_top + 0.6}]
 tap n -$well_x $well_top $well_x $well_top
 tap n -$well_x $well_bottom $well_x $well_bottom
@@ -188,37 +188,37 @@ foreach x [list [lindex $c 3] [lindex $c 5]] {
     rect via1 [expr {$x - 0.13}] [expr {$row2 + 5.225}] [expr {$x + 0.13}] [expr {$row2 + 5.485}]
 }
 
-# Wire the mirror with vin on top, out in the middle and diode below, drains in ABBAAB order
+# Wire the mirror with vin on top, out in the middle and diode below, drains in ABBA order
 set c {}
-for {set k 0} {$k <= 14} {incr k} {
-    lappend c [contact 0 2 14 $k]
+for {set k 0} {$k <= 26} {incr k} {
+    lappend c [contact 0 2 26 $k]
 }
 set vin_contacts [list -$well_x $well_x]
-foreach k {1 3 5 7 9 11 13} {
+for {set k 1} {$k <= 25} {incr k 2} {
     lappend vin_contacts [lindex $c $k]
 }
 track $vin_contacts [expr {$mirror_row + 5.2}]
-track [list [lindex $c 4] [lindex $c 6] [lindex $c 12]] $mirror_row
-track [list [lindex $c 2] [lindex $c 8] [lindex $c 10]] [expr {$mirror_row - 5.2}]
+track [lmap k {4 6 12 14 20 22} {lindex $c $k}] $mirror_row
+track [lmap k {2 8 10 16 18 24} {lindex $c $k}] [expr {$mirror_row - 5.2}]
 
 # Join the mirror's gates below the fingers and take them up to the diode track
 set f {}
-for {set k 0} {$k < 14} {incr k} {
-    lappend f [finger 0 2 14 $k]
+for {set k 0} {$k < 26} {incr k} {
+    lappend f [finger 0 2 26 $k]
 }
-set bar_y [expr {$mirror_row - 8.6}]
-rect m1 [expr {[lindex $f 1] - 0.98}] $bar_y [expr {[lindex $f 12] + 0.98}] [expr {$mirror_row - 8.205}]
-foreach x [list [lindex $f 3] [lindex $f 10]] {
+set bar_y [expr {$mirror_row - 10.6}]
+rect m1 [expr {[lindex $f 1] - 0.98}] $bar_y [expr {[lindex $f 24] + 0.98}] [expr {$mirror_row - 10.205}]
+foreach x [list [lindex $f 6] [lindex $f 19]] {
     rect m2 [expr {$x - 0.2}] $bar_y [expr {$x + 0.2}] [expr {$mirror_row - 5.2}]
     rect via1 [expr {$x - 0.13}] [expr {$bar_y + 0.065}] [expr {$x + 0.13}] [expr {$bar_y + 0.325}]
 }
 
 # Tie the mirror's end contacts to the ring, and each dummy gate to its end contact
-foreach sign {-1 1} k {0 14} finger {0 13} {
+foreach sign {-1 1} k {0 26} finger {0 25} {
     set x [lindex $c $k]
-    rect m1 [expr {$sign * $well_x}] [expr {$mirror_row - 7.5}] [expr {$x - $sign * 0.115}] [expr {$mirror_row + 7.5}]
-    rect m1 [expr {$x - 0.115}] [expr {$mirror_row + 7.9}] [expr {$x + 0.115}] [expr {$mirror_row + 8.435}]
-    rect m1 [expr {$x - $sign * 0.115}] [expr {$mirror_row + 7.9}] [expr {[lindex $f $finger] + $sign * 0.5}] [expr {$mirror_row + 8.435}]
+    rect m1 [expr {$sign * $well_x}] [expr {$mirror_row - 9.5}] [expr {$x - $sign * 0.115}] [expr {$mirror_row + 9.5}]
+    rect m1 [expr {$x - 0.115}] [expr {$mirror_row + 9.9}] [expr {$x + 0.115}] [expr {$mirror_row + 10.435}]
+    rect m1 [expr {$x - $sign * 0.115}] [expr {$mirror_row + 9.9}] [expr {[lindex $f $finger] + $sign * 0.5}] [expr {$mirror_row + 10.435}]
 }
 
 # Wire the tail row with vss below and tail above, and join ib to the gates at the right end
