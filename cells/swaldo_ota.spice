@@ -11,7 +11,7 @@ xm1 diode inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=
 xm2 out inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9 $ same as xm1
 
 * Mirror
-xm3 diode diode vin vin sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=40.6 pd=244 ps=284 $ deep weak inversion, so xm4 stays saturated 0.16 V below vin; mirror pole 26 MHz
+xm3 diode diode vin vin sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=40.6 pd=244 ps=284 $ deep weak inversion, for what gain is left with 0.16 V across xm4; mirror pole 27 MHz
 xm4 out diode vin vin sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=40.6 pd=244 ps=284 $ L 2 for gain and supply rejection
 
 .ends swaldo_ota
