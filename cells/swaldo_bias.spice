@@ -30,7 +30,7 @@ xvm2 vg vdm vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xvt vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xvp rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.27 uA at tt
 xvd ib_dac vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies xvp, 1:1
-xvc vg rv sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF Miller, splits the vg and rv poles
+xvc vg rv sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF Miller; 0.5 pF slewed too slowly to start within 2 us
 xvoff vg en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 xrd1 rv rd1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ twelve in series, 0.94 MOhm; same type as the bias resistor
 xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=80
