@@ -51,7 +51,7 @@ let cmhigh = supply - 0.5
 * Behind the OTA's gain of about 90 that is near 0.2 mV at the OTA input, and it clears the 5 to 12 mV of
 * systematic offset that kickback onto the high-impedance input leaves. The diode node stays 0.48 V below vin or more.
 * The first strobe presets the latch to the wrong answer, the second decides, and the latch must hold until 200 ns.
-* A case that fails reports no delay, so read the delay beside the four flags.
+* A case that fails reports a delay of 0, so read the delay beside the four flags.
 foreach cm 0.8 $&cmhigh
   foreach dmv 20 -20
     echo "deciding $dmv mV at $cm V"
@@ -66,12 +66,14 @@ foreach cm 0.8 $&cmhigh
     meas tran decided find v(cmp) at=165n > /dev/null
     meas tran held find v(cmp) at=199n > /dev/null
     meas tran tclk find time when v(clk)=supply/2 rise=2 > /dev/null
-    meas tran tcmp find time when v(cmp)=supply/2 cross=last > /dev/null
     let expect = $dmv gt 0
     let ok = (pre gt supply/2) eq (1 - expect)
     let ok = ok * ((decided gt supply/2) eq expect) * ((held gt supply/2) eq expect)
     let result[case] = ok
-    let delay[case] = ok*(tcmp - tclk)*1e9
+    if ok
+      meas tran tcmp find time when v(cmp)=supply/2 cross=last > /dev/null
+      let delay[case] = (tcmp - tclk)*1e9
+    end
     let case = case + 1
   end
 end

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and the fix that is now in the netlists. A figure that describes a failing version comes from a run made while designing, with ``signoff sim`` on a scratch copy of the repository or on a scratch deck, neither of which is committed, so it cannot be reproduced from this tree. A figure that describes the present design comes from the CI run of commit 13b9b4b that the README names, or from ``make blocks`` at commit 41f332b where a note says so.
+Each note is a failure met while building the regulator, with its cause and the fix that is now in the netlists. A figure that describes a failing version comes from a run made while designing, with ``signoff sim`` on a scratch copy of the repository or on a scratch deck, neither of which is committed, so it cannot be reproduced from this tree. A figure that describes the present design comes from the CI run of commit 13b9b4b that the README names, or from ``make blocks`` at commit 41f332b where a note says so.
 
 Pass device and loop
 --------------------
@@ -58,10 +58,39 @@ Comparator remembered its last decision
    A NAND SR latch on the StrongARM's outputs loaded them unequally depending on the stored state, which reversed 0.5 mV decisions. Inverters now buffer both outputs ahead of a NOR latch.
 
 Comparator kickback moved its switching point by up to 8 mV
-   A W = 1 um input pair kicked the high-impedance OTA output by several millivolts. The input pair is now the minimum lvt size, with a dummy device on each input driven by the clock to cancel the charge. The small pair has a large random offset, about 45 mV rms in six mismatch runs of the ``strongarm`` deck in plain ngspice (not a committed run), which integrates to about 0.1 mV at the OTA input over the 250 ns window.
+   A W = 1 um input pair kicked the high-impedance OTA output by several millivolts. The input pair was then made the minimum lvt size, with a dummy device on each input driven by the clock to cancel the charge. That note once put the small pair's decision error at 0.1 mV at the OTA input, as if the OTA output integrated over the 250 ns window. It does not: it settles in about 55 ns to the OTA's gain times its input, so the decision error is the comparator's offset divided by that gain, about 90. With about 45 mV rms of offset (six mismatch runs of the ``strongarm`` deck in plain ngspice, not a committed run) that was 0.5 mV rms at the OTA input. The pair is now larger, as the next section says.
 
 S1 leaked 1.3 uA into the OTA output during calibration at ff_hot
    With the gate held at vin, the single lvt PMOS of S1 still conducted into the high-impedance node and would have moved the trim by about 9 LSBs. The PMOS half is now two devices in series with an NMOS shunt to vss between them, which brings the leakage to 0.4 nA.
 
 Controller held cal low through the operating point
    d_cosim holds every output at 0 until its first time step, which would have closed the loop at the operating point. The controller's cosimulation wrapper sends cal inverted, and a digital inverter in the bench restores it.
+
+Closing the corners
+-------------------
+
+The figures in this section come from ``signoff sim signoff/swaldo.toml BENCH --corner CORNER --schematic`` on scratch copies of the repository while designing (not committed, so not reproducible from this tree), except where a note names a commit.
+
+The error amplifier's gain stopped at 38 dB
+   A five-transistor OTA in weak inversion has a gain of gm1/(gds2 + gds4), set by the lengths of the pair and the mirror. At L = 2 um for both it was 38 dB at every corner, which left psrr_dc at 48.5 dB at ss_hot and made the trim no better than the untrimmed part over mismatch at ff_hot. The pair is now 80/4 um, which raised the gain in the middle of the gate range to 39 to 41 dB and psrr_dc at ss_hot to 50.0 dB (commit 5b96a0f). The tail went from 18 to 24 units, because 18 left psrr_100k at 25.4 dB at ss_hot once the longer pair had lowered gm1. The 50 dB of the plan is out of reach. nfet_01v8's own gm/gds tops out near 50 dB even at L = 8 um (a scratch sweep at ss_hot, 22 uA, 0.6 V), and at the top of the gate range, 50 uA at ff_hot, the gate sits 0.16 V below vin, so the mirror's output device has 0.16 V across it and the gain there is 16 to 27 dB. Row ota_gain stays open with that figure.
+
+A mirror with a 40 MHz pole cost 20 mV at light load
+   Three mirrors were tried with the 80/4 pair. At 96/2 um the mirror pole was 46 to 65 MHz and the mid-range gain 41 dB, but the output device left weak inversion with 0.16 V across it, its systematic offset at the top of the range rose to 18.6 mV, and the output after calibration was 20.0 mV off at ff_hot and 50 uA (row function, 12 mV). At 200/1.5 um the pole was 50 MHz but psrr_dc fell to 48.5 dB at ss_hot, and at 240/1 um psrr_dc fell to 46.1 dB. The mirror is 240/2 um again, deep in weak inversion, which gives a function error of 10.4 mV at ff_hot and a mirror pole of 27 to 33 MHz on the extracted OTA. Lengthening the pass device to 0.8 um at the same W/L lifted the light-load gate window by 32 mV, but at ss_cold and 5 mA the output sagged to 1.04 V, so Mp stays at 0.6 um. Row mirror_pole stays open.
+
+Phase margin fell to 42 degrees over mismatch at ss_cold
+   The 24-unit tail raised the unity-gain frequency, and at ss_cold and 50 uA Rz was 10 to 12.5 kOhm over mismatch, so the gate-node pole sat close to the crossover. Widening Mz from 132 to 180 um lowered Rz by a quarter, and the worst margin over 10 samples at ss_cold went from 42.5 to 57.5 degrees. Rz·gm(Mp) still misses its ±30% window at ss_cold and light load, where Mzb hands Mz a source-gate voltage 11 mV below Mp's (``comp`` bench), so row rz_tracking stays open. Mz at 156 um left it at 51% and 132 um at 80%, against the present 56%.
+
+S3's reference resistor left the OTA input on a slow node
+   A resistor of 1.1 MOhm in series with S3's reference branch, which limits what a reference that is up before the rail can forward-bias into the n-well, also left the OTA input on a 1.4 us time constant. Charge from the equaliser moved the input by 8 mV at each trial, and at ss_cold the first trial was decided before it recovered, so a -5 mV skew gave code 31 in place of 44. A PMOS with its well on vref now bypasses the resistor once vin is up. Its gate is held at vref by a PMOS that vin turns off, so it stays off while the rail is down, and it is 2 um long, because at 0.35 um its leakage at ff_hot put 0.95 uA into the reference with the rail at 0 V.
+
+The kit's res_xhigh_po model held a false operating point
+   With S3's resistor in res_xhigh_po, the loop bench's operating point at 1 mA and tt converged to vref at 3.5 V and the gate at 0.22 V, with vout at 1.79 V, and .nodeset did not move it. With res_high_po the same point is normal, so the resistor is twenty res_high_po segments.
+
+The DAC reference loop started too slowly at ss_cold
+   The loop that sets the DAC's unit current from vref across a resistor slewed its 0.5 pF Miller capacitor from one bias unit, and the bias bench's start-up time after en rose to 2.29 us at ss_cold against 2 us. The capacitor is now 0.25 pF, which gives 1.37 us. Two tail units with 0.25 pF oscillated at tt.
+
+A larger comparator pair decides with a systematic offset
+   The StrongARM pair went from 0.42/0.15 um to 2/0.5 um, with its clock-driven dummies scaled to match. Its offset is 12 mV rms over 20 mismatch samples of the ``strongarm`` bench at tt. Moved by 3 sigma (36 mV) either way, it shifts the calibrated output by one trim step, 0.41 to 0.42 mV, at tt, ss_cold and ss_hot, but by two steps, 0.85 mV, at ff_hot (trim bench), against the 0.5 mV of row trim_comparator. A 4/0.5 um pair brought ff_hot to 0.42 mV for an assumed 25.5 mV of 3 sigma, but 20 samples then gave 9.6 mV rms, not the 8.5 mV that the area predicts, because the latch's own devices take over, and its mean offset grew to 13 mV. The 2/0.5 um pair stays, and the row stays open at ff_hot. The larger pair also kicks the high-impedance input harder, leaving 5 to 12 mV of systematic offset in the bench, so the bench's decision checks are at ±20 mV (0.2 mV at the OTA input) and at a common mode 0.5 V below the rail, the highest that the diode node reaches.
+
+The ota bench spent minutes in gmin stepping
+   After the DAC reference loop went into the bias block, every point of the ota bench's DC sweeps needed dynamic gmin stepping, and one corner took 5 to 6 minutes. The sweeps now step 0.5 mV, which takes about a minute a corner, and the crossings are interpolated between points as before.
