@@ -119,3 +119,73 @@ Findings 2, 7 and 8 ask for each block's shortest bench at ss_cold (ss, 1.62 V, 
      - decides at both ends of its 0.8 to 1.45 V input range
 
 The loop bench prints the same nodes in the whole regulator: at ss_cold and 5 mA the gate is at 0.73 V and node B at 0.43 V, above the 0.15 V that the Iz sink needs.
+
+Cases from the review of the first cut
+--------------------------------------
+
+The first cut was reviewed once it met every transistor row at three corners. Its findings came from reading the netlists and benches and from three cases simulated at tt. Figures below marked *of record* come from ``signoff run signoff/swaldo.toml`` at commit 966c49d, on the extracted error amplifier, Miller network and DAC; the rest name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - C1
+     - The lock gained the ss_hot corner (ss, 1.62 V, 85 C), where psrr_dc was 48.5 dB at 5 mA against 50 dB.
+     - Blocks psrr_dc
+     - The OTA's pair went from L = 2 um to 4 um, and its tail from 18 to 24 units.
+     - psrr bench at four corners (row psrr_dc, 50.05 dB at ss_hot of record)
+   * - R1
+     - The OTA's gain was 38 dB at every corner against 50 dB, which cost psrr_dc, load regulation and the trim's worth over mismatch.
+     - Eats every DC margin
+     - Pair 80/4 um, mirror 240/2 um in deep weak inversion, 24-unit tail: 38 to 40 dB in the middle and at the bottom of the gate range, 16 to 27 dB at the top, where the mirror's output device has 0.16 V across it. 50 dB is out of reach for this topology on the kit, and the mirror pole is 27 to 33 MHz against the plan's 40 MHz (three attempts in the design notes).
+     - ota bench at four corners, printing the gain at both ends and in the middle (rows ota_gain, mirror_pole and fb_pole; the first two are open)
+   * - R2
+     - The margins at the worst corner were not shown beside the limits.
+     - Hides thin margins
+     - The README's results table gives each row's worst figure and corner, the aim beside the limit, and whether an aim is missed.
+     - README, from the run of record
+   * - R3
+     - The comparator's offset reaches the trim divided only by the OTA's gain, about 0.56 mV from the 0.42/0.15 um pair against the plan's 0.2 mV. The design note that said 0.1 mV was wrong.
+     - Eats the trim budget
+     - Pair 2/0.5 um with its kickback dummies scaled to match, 12 mV rms over 20 samples. The note is corrected. At ff_hot a 3-sigma offset still moves the code by two steps.
+     - trim bench, comparator moved by 3 sigma each way (row trim_comparator, met at three corners, open at ff_hot with 0.85 mV)
+   * - R4
+     - bias_ok ignored the reference, so a reference that arrived after en gave an empty calibration that was never redone.
+     - Wrong trim, silently
+     - A second comparator in the bias block holds bias_ok low until vref is above 22/43 of vin, so a reference that comes or returns restarts the search.
+     - trim bench, reference ramping from 3 to 9 us with the +5 mV skew (row trim_late_reference, no shift at any corner of record)
+   * - R5
+     - S3's PMOS put a p+ diffusion on vref in an n-well on vin, so a reference up before the rail fed 212 uA into the well.
+     - Loads the reference
+     - 1.6 MOhm of res_high_po in series with S3's reference branch, bypassed by a PMOS with its well on vref once vin is up. The port table now says what vref feeds.
+     - startup bench, rail-ramp case with the reference up from the start through 1 kOhm (row vref_unpowered, 0.72 uA at ff_hot of record; the calibrated result is row function)
+   * - R6
+     - The DAC's unit current followed the bias, so Iu/gm1 rose 1.54 times from -40 to 85 C and a code found at one end was wrong at the other.
+     - Accuracy drifts after calibration
+     - A loop in the bias block sets the DAC reference from vref across 0.94 MOhm of res_high_po, the same type as the bias resistor, so Iu/gm1 follows 1/R and not T.
+     - drift bench, codes found at -40 and 85 C by the controller's search applied at the other end with the +5 mV skew (row trim_drift, no shift at any corner of record)
+   * - R7
+     - Row startup could not fail on slow settling, because each case ended 19 us after en and its final value was the average of its own last 2 us.
+     - Hides slow settling
+     - Each case runs to 40 us after en, takes its final value at its end, and counts from en or from the rail passing its 1.52 V trip, whichever is later.
+     - startup bench (row startup); the figure extractor's tests include a slow creep after ready
+   * - R8
+     - The trim bench skewed the pair through its instance name, which extraction renumbers.
+     - Breaks the trim check once drawn
+     - A source between S3's output and the OTA input, through two core ports that every other deck ties together, carries the skew.
+     - trim bench on the extracted OTA
+   * - M1
+     - The loop bench had no mismatch run.
+     - Leaves the zero's tracking unproven
+     - Row phase_margin_mismatch, 10 samples at ss_cold, ss_hot and ff_hot, and the loop bench prints Rz·gm(Mp) at 50 uA and 5 mA.
+     - loop bench (row phase_margin_mismatch, 50.4 degrees at ss_cold of record; row rz_tracking, open at ss_cold)
+   * - F1
+     - Two circuit faults were not planted yet.
+     - Leaves the benches unproven
+     - Mz biased from a fixed current (tests/faults/fault-mz-fixed-bias.patch) and the OTA tail's bias mirror at a quarter of its ratio (tests/faults/fault-bias-quarter-ratio.patch).
+     - faults check of the run of record (phase_margin and psrr_100k)
