@@ -75,10 +75,10 @@ The error amplifier's gain stopped at 38 dB
    A five-transistor OTA in weak inversion has a gain of gm1/(gds2 + gds4), set by the lengths of the pair and the mirror. At L = 2 um for both it was 38 dB at every corner, which left psrr_dc at 48.5 dB at ss_hot and made the trim no better than the untrimmed part over mismatch at ff_hot. The pair is now 80/4 um, which raised the gain in the middle of the gate range to 39 to 41 dB and psrr_dc at ss_hot to 50.0 dB (commit 5b96a0f). The tail went from 18 to 24 units, because 18 left psrr_100k at 25.4 dB at ss_hot once the longer pair had lowered gm1. The 50 dB of the plan is out of reach. nfet_01v8's own gm/gds tops out near 50 dB even at L = 8 um (a scratch sweep at ss_hot, 22 uA, 0.6 V), and at the top of the gate range, 50 uA at ff_hot, the gate sits 0.16 V below vin, so the mirror's output device has 0.16 V across it and the gain there is 16 to 27 dB. Row ota_gain stays open with that figure.
 
 A mirror with a 40 MHz pole cost 20 mV at light load
-   Three mirrors were tried with the 80/4 pair. At 96/2 um the mirror pole was 46 to 65 MHz and the mid-range gain 41 dB, but the output device left weak inversion with 0.16 V across it, its systematic offset at the top of the range rose to 18.6 mV, and the output after calibration was 20.0 mV off at ff_hot and 50 uA (row function, 12 mV). At 200/1.5 um the pole was 50 MHz but psrr_dc fell to 48.5 dB at ss_hot, and at 240/1 um psrr_dc fell to 46.1 dB. The mirror is 240/2 um again, deep in weak inversion, which gives a function error of 10.4 mV at ff_hot and a mirror pole of 27 to 33 MHz on the extracted OTA. Lengthening the pass device to 0.8 um at the same W/L lifted the light-load gate window by 32 mV, but at ss_cold and 5 mA the output sagged to 1.04 V, so Mp stays at 0.6 um. Row mirror_pole stays open.
+   Three mirrors were tried with the 80/4 pair. At 96/2 um the mirror pole was 46 to 65 MHz and the mid-range gain 41 dB, but the output device left weak inversion with 0.16 V across it, its systematic offset at the top of the range rose to 18.6 mV, and the output after calibration was 20.0 mV off at ff_hot and 50 uA (row function, 12 mV). At 200/1.5 um the pole was 50 MHz but psrr_dc fell to 48.5 dB at ss_hot, and at 240/1 um psrr_dc fell to 46.1 dB. The mirror is 240/2 um again, deep in weak inversion, which gives a function error of 10.4 mV at ff_hot and a mirror pole of 22 to 31 MHz on the extracted OTA (ota bench, run of record at commit 966c49d and the OTA's own configuration). Lengthening the pass device to 0.8 um at the same W/L lifted the light-load gate window by 32 mV, but at ss_cold and 5 mA the output sagged to 1.04 V, so Mp stays at 0.6 um. Row mirror_pole stays open.
 
 Phase margin fell to 42 degrees over mismatch at ss_cold
-   The 24-unit tail raised the unity-gain frequency, and at ss_cold and 50 uA Rz was 10 to 12.5 kOhm over mismatch, so the gate-node pole sat close to the crossover. Widening Mz from 132 to 180 um lowered Rz by a quarter, and the worst margin over 10 samples at ss_cold went from 42.5 to 57.5 degrees. Rz·gm(Mp) still misses its ±30% window at ss_cold and light load, where Mzb hands Mz a source-gate voltage 11 mV below Mp's (``comp`` bench), so row rz_tracking stays open. Mz at 156 um left it at 51% and 132 um at 80%, against the present 56%.
+   The 24-unit tail raised the unity-gain frequency, and at ss_cold and 50 uA Rz was 10 to 12.5 kOhm over mismatch, so the gate-node pole sat close to the crossover. Widening Mz from 132 to 180 um lowered Rz by a quarter, and the worst margin over 10 samples at ss_cold went from 42.5 to 57.5 degrees. Rz·gm(Mp) still misses its ±30% window at ss_cold and light load, where Mzb hands Mz a source-gate voltage 11 mV below Mp's (``comp`` bench), so row rz_tracking stays open. Mz at 156 um left it at 51% and 132 um at 80%, against 45% now (run of record at commit 966c49d).
 
 S3's reference resistor left the OTA input on a slow node
    A resistor of 1.1 MOhm in series with S3's reference branch, which limits what a reference that is up before the rail can forward-bias into the n-well, also left the OTA input on a 1.4 us time constant. Charge from the equaliser moved the input by 8 mV at each trial, and at ss_cold the first trial was decided before it recovered, so a -5 mV skew gave code 31 in place of 44. A PMOS with its well on vref now bypasses the resistor once vin is up. Its gate is held at vref by a PMOS that vin turns off, so it stays off while the rail is down, and it is 2 um long, because at 0.35 um its leakage at ff_hot put 0.95 uA into the reference with the rail at 0 V.

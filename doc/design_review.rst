@@ -142,7 +142,7 @@ The first cut was reviewed once it met every transistor row at three corners. It
    * - R1
      - The OTA's gain was 38 dB at every corner against 50 dB, which cost psrr_dc, load regulation and the trim's worth over mismatch.
      - Eats every DC margin
-     - Pair 80/4 um, mirror 240/2 um in deep weak inversion, 24-unit tail: 38 to 40 dB in the middle and at the bottom of the gate range, 16 to 27 dB at the top, where the mirror's output device has 0.16 V across it. 50 dB is out of reach for this topology on the kit, and the mirror pole is 27 to 33 MHz against the plan's 40 MHz (three attempts in the design notes).
+     - Pair 80/4 um, mirror 240/2 um in deep weak inversion, 24-unit tail: 38 to 40 dB in the middle and at the bottom of the gate range, 16 to 27 dB at the top, where the mirror's output device has 0.16 V across it. 50 dB is out of reach for this topology on the kit, and the mirror pole is 22 to 31 MHz against the plan's 40 MHz (three attempts in the design notes).
      - ota bench at four corners, printing the gain at both ends and in the middle (rows ota_gain, mirror_pole and fb_pole; the first two are open)
    * - R2
      - The margins at the worst corner were not shown beside the limits.
