@@ -32,11 +32,14 @@ def run(bench, corner, at):
     name = f"{bench}.{corner}" + ("" if at is None else "." + at.replace(",", ".").replace("=", ""))
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", f"build/crossings/{name}"]
     if at is not None:
-        command += ["--at", at]
+        for setting in at.split(","):
+            command += ["--at", setting]
     print(f"crossings: {bench} at {label(corner, at)}", flush=True)
     output = subprocess.run(command, capture_output=True, text=True).stdout
-    rows = []
+    rows, printed = [], ""
     for line in output.splitlines():
+        if line.startswith(f"{bench} ") and ": " in line:
+            printed = line.split(": ", 1)[1]
         if not line.startswith("row "):
             continue
         match = ROW.match(line)
@@ -49,8 +52,10 @@ def run(bench, corner, at):
             rows.append((row, status, "", "", rest))
         else:
             rows.append((row, status, value.group(1), value.group(2), value.group(3)))
-    if not rows:
-        rows.append(("(none)", "no rows", "", "", "the bench printed no row"))
+    if not rows and printed:
+        rows.append(("(none)", "printed", "", "", printed.replace("*", "")))
+    elif not rows:
+        rows.append(("(none)", "no output", "", "", "the bench printed neither rows nor figures"))
     return bench, label(corner, at), rows
 
 
@@ -65,7 +70,8 @@ def main():
              ".. Written by benches/record_crossings.py (make crossings); edit that script, not this file.", "",
              f"Each bench ran once, without mismatch, at each point below (`signoff sim {CONFIG} BENCH --corner CORNER "
              f"[--at vdd=V,temp=T] --samples 0`, commit {commit}, schematic). A corner's resistors and capacitors "
-             "stay at its own skew when --at moves its supply and temperature.", "",
+             "stay at its own skew when --at moves its supply and temperature. A bench with no row of its own "
+             "(strongarm) shows the figures it printed.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Point", "     - Bench", "     - Row", "     - Figure",
              "     - Limit", "     - Status"]
     misses = []
@@ -73,7 +79,7 @@ def main():
         for row, status, value, unit, limit in rows:
             lines += [f"   * - {point}", f"     - {bench}", f"     - {row}", f"     - {value} {unit}".rstrip(),
                       f"     - {limit}", f"     - {status}"]
-            if status != "met":
+            if status not in ("met", "printed"):
                 misses.append(f"{row} at {point}: {status}, {value} {unit} ({limit})")
     lines += ["", "Rows not met at a crossing:", ""] + ([f"- {miss}" for miss in misses] or ["- none"]) + [""]
     pathlib.Path("doc/crossings.rst").write_text("\n".join(lines))
