@@ -48,8 +48,8 @@ def main():
     lines = ["Accuracy over 100 mismatch samples", "==================================", "",
              ".. Written by benches/record_accuracy.py (make accuracy-100); edit that script, not this file.", "",
              f"The accuracy bench ran {SAMPLES} fixed-seed mismatch samples at each corner below "
-             f"(`signoff sim signoff/swaldo.toml accuracy --corner CORNER --samples {SAMPLES}`, commit {commit}, "
-             "schematic). The trimmed error is the worst of four plateaus after calibration, the untrimmed error "
+             f"(``signoff sim signoff/swaldo.toml accuracy --corner CORNER --samples {SAMPLES}``, commit {commit}, "
+             "with the drawn blocks extracted). The trimmed error is the worst of four plateaus after calibration, the untrimmed error "
              "the worst of four with the code forced to mid-scale.", "",
              RULE,
              "Corner   Samples Trimmed    Trimmed    Trimmed    Untrimmed    Untrimmed    Untrimmed    Codes",

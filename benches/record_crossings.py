@@ -68,8 +68,8 @@ def main():
     # Write one table, a line for each row at each point
     lines = ["Crossings", "=========", "",
              ".. Written by benches/record_crossings.py (make crossings); edit that script, not this file.", "",
-             f"Each bench ran once, without mismatch, at each point below (`signoff sim {CONFIG} BENCH --corner CORNER "
-             f"[--at vdd=V,temp=T] --samples 0`, commit {commit}, schematic). A corner's resistors and capacitors "
+             f"Each bench ran once, without mismatch, at each point below (``signoff sim {CONFIG} BENCH --corner CORNER "
+             f"[--at vdd=V --at temp=T] --samples 0``, commit {commit}, with the drawn blocks extracted). A corner's resistors and capacitors "
              "stay at its own skew when --at moves its supply and temperature. A bench with no row of its own "
              "(strongarm) shows the figures it printed.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Point", "     - Bench", "     - Row", "     - Figure",

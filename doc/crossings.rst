@@ -3,7 +3,7 @@ Crossings
 
 .. Written by benches/record_crossings.py (make crossings); edit that script, not this file.
 
-Each bench ran once, without mismatch, at each point below (`signoff sim runs/crossings.toml BENCH --corner CORNER [--at vdd=V,temp=T] --samples 0`, commit 1ee2cc0, schematic). A corner's resistors and capacitors stay at its own skew when --at moves its supply and temperature.
+Each bench ran once, without mismatch, at each point below (``signoff sim runs/crossings.toml BENCH --corner CORNER [--at vdd=V --at temp=T] --samples 0``, commit 19acaeb, with the drawn blocks extracted). A corner's resistors and capacitors stay at its own skew when --at moves its supply and temperature. A bench with no row of its own (strongarm) shows the figures it printed.
 
 .. list-table::
    :header-rows: 1
@@ -150,68 +150,146 @@ Each bench ran once, without mismatch, at each point below (`signoff sim runs/cr
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=1.1023, offset_mv=7.3047, offset_cm0v8_mv=-4.4766, offset_cm1v0_mv=-5.9766, offset_cmhigh_mv=-7.3047, kick_mv=2.0768, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.15785
+     - printed
    * - ss_cold at 1.98 V, -40 C
      - startup
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - function_tt
+     - 1.84817 mV
+     - at most 12
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - startup
+     - function
+     - 1.84817 mV
+     - at most 12
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - startup
+     - startup
+     - 11.3679 us
+     - at most 20
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - startup
+     - ground_current
+     - 87.493 uA
+     - at most 120
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - startup
+     - vref_unpowered
+     - 0.433233 uA
+     - at most 1
+     - met
    * - ss_cold at 1.98 V, -40 C
      - loop
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - phase_margin
+     - 60.3143 deg
+     - at least 45
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - loop
+     - phase_margin_55
+     - 60.3143 deg
+     - at least 55
+     - met
    * - ss_cold at 1.98 V, -40 C
      - psrr
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - psrr_dc
+     - 63.53935 dB
+     - at least 50
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - psrr
+     - psrr_100k
+     - 28.52555 dB
+     - at least 26
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - psrr
+     - psrr_1m
+     - 8.823219 dB
+     - at least 20
+     - missed
    * - ss_cold at 1.98 V, -40 C
      - loadstep
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - undershoot
+     - 126.938 mV
+     - at most 200
+     - met
    * - ss_cold at 1.98 V, -40 C
      - trim
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - trim_skew
+     - 0.116854 mV
+     - at most 1.5
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - trim
+     - trim_step
+     - 0.384615 mV
+     - at most 0.5
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - trim
+     - trim_range
+     - 12.1154 mV
+     - at least 8
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - trim
+     - trim_comparator
+     - 0.816159 mV
+     - at most 0.5
+     - missed
+   * - ss_cold at 1.98 V, -40 C
+     - trim
+     - trim_late_reference
+     - 9.38947e-08 mV
+     - at most 1.5
+     - met
    * - ss_cold at 1.98 V, -40 C
      - bias
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - bias_startup
+     - 1.03388 us
+     - at most 2
+     - met
    * - ss_cold at 1.98 V, -40 C
      - ota
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - ota_gain
+     - 27.1584 dB
+     - at least 50
+     - missed
+   * - ss_cold at 1.98 V, -40 C
+     - ota
+     - mirror_pole
+     - 27.60302 MHz
+     - at least 40
+     - missed
+   * - ss_cold at 1.98 V, -40 C
+     - ota
+     - fb_pole
+     - 41.05851 MHz
+     - at least 40
+     - met
    * - ss_cold at 1.98 V, -40 C
      - dac
-     - (none)
+     - dac_monotonic
      -
-     - the bench printed no row
-     - no rows
+     - 1 (at least 1) at ss_cold temp=-40.0 vdd=1.98
+     - met
    * - ss_cold at 1.98 V, -40 C
      - calsw
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - s1_pole
+     - 520.771 MHz
+     - at least 50
+     - met
    * - ss_cold at 1.98 V, -40 C
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.9191, offset_mv=11.805, offset_cm0v8_mv=-5.1016, offset_cm1v0_mv=-6.1797, offset_cmhigh_mv=-11.805, kick_mv=2.7466, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.16974
+     - printed
    * - ss_hot
      - startup
      - function_tt
@@ -348,248 +426,560 @@ Each bench ran once, without mismatch, at each point below (`signoff sim runs/cr
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.995, offset_mv=7.7891, offset_cm0v8_mv=-4.9922, offset_cm1v0_mv=-6.5391, offset_cmhigh_mv=-7.7891, kick_mv=1.703, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=2.2681
+     - printed
    * - ss_hot at 1.98 V, 85 C
      - startup
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - function_tt
+     - 2.72575 mV
+     - at most 12
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - startup
+     - function
+     - 2.72575 mV
+     - at most 12
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - startup
+     - startup
+     - 10.2729 us
+     - at most 20
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - startup
+     - ground_current
+     - 102.422 uA
+     - at most 120
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - startup
+     - vref_unpowered
+     - 0.502993 uA
+     - at most 1
+     - met
    * - ss_hot at 1.98 V, 85 C
      - loop
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - phase_margin
+     - 61.6593 deg
+     - at least 45
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - loop
+     - phase_margin_55
+     - 61.6593 deg
+     - at least 55
+     - met
    * - ss_hot at 1.98 V, 85 C
      - psrr
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - psrr_dc
+     - 63.14456 dB
+     - at least 50
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - psrr
+     - psrr_100k
+     - 27.97646 dB
+     - at least 26
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - psrr
+     - psrr_1m
+     - 8.283618 dB
+     - at least 20
+     - missed
    * - ss_hot at 1.98 V, 85 C
      - loadstep
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - undershoot
+     - 174.299 mV
+     - at most 200
+     - met
    * - ss_hot at 1.98 V, 85 C
      - trim
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - trim_skew
+     - 0.270683 mV
+     - at most 1.5
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - trim
+     - trim_step
+     - 0.37037 mV
+     - at most 0.5
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - trim
+     - trim_range
+     - 11.6667 mV
+     - at least 8
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - trim
+     - trim_comparator
+     - 0.811866 mV
+     - at most 0.5
+     - missed
+   * - ss_hot at 1.98 V, 85 C
+     - trim
+     - trim_late_reference
+     - 4.25584e-08 mV
+     - at most 1.5
+     - met
    * - ss_hot at 1.98 V, 85 C
      - bias
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - bias_startup
+     - 1.042242 us
+     - at most 2
+     - met
    * - ss_hot at 1.98 V, 85 C
      - ota
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - ota_gain
+     - 19.784 dB
+     - at least 50
+     - missed
+   * - ss_hot at 1.98 V, 85 C
+     - ota
+     - mirror_pole
+     - 22.48643 MHz
+     - at least 40
+     - missed
+   * - ss_hot at 1.98 V, 85 C
+     - ota
+     - fb_pole
+     - 42.67063 MHz
+     - at least 40
+     - met
    * - ss_hot at 1.98 V, 85 C
      - dac
-     - (none)
+     - dac_monotonic
      -
-     - the bench printed no row
-     - no rows
+     - 1 (at least 1) at ss_hot temp=85.0 vdd=1.98
+     - met
    * - ss_hot at 1.98 V, 85 C
      - calsw
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - s1_pole
+     - 527.733 MHz
+     - at least 50
+     - met
    * - ss_hot at 1.98 V, 85 C
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.8801, offset_mv=12.008, offset_cm0v8_mv=-5.6172, offset_cm1v0_mv=-6.7891, offset_cmhigh_mv=-12.008, kick_mv=2.3165, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=3.6198
+     - printed
    * - ff_hot at 1.62 V, -40 C
      - startup
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - function_tt
+     - 1.9402 mV
+     - at most 12
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - startup
+     - function
+     - 1.9402 mV
+     - at most 12
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - startup
+     - startup
+     - 10.0929 us
+     - at most 20
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - startup
+     - ground_current
+     - 111.285 uA
+     - at most 120
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - startup
+     - vref_unpowered
+     - 0.641918 uA
+     - at most 1
+     - met
    * - ff_hot at 1.62 V, -40 C
      - loop
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - phase_margin
+     - 56.7952 deg
+     - at least 45
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - loop
+     - phase_margin_55
+     - 56.7952 deg
+     - at least 55
+     - met
    * - ff_hot at 1.62 V, -40 C
      - psrr
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - psrr_dc
+     - 55.87772 dB
+     - at least 50
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - psrr
+     - psrr_100k
+     - 31.3229 dB
+     - at least 26
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - psrr
+     - psrr_1m
+     - 11.4495 dB
+     - at least 20
+     - missed
    * - ff_hot at 1.62 V, -40 C
      - loadstep
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - undershoot
+     - 109.439 mV
+     - at most 200
+     - met
    * - ff_hot at 1.62 V, -40 C
      - trim
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - trim_skew
+     - 0.261677 mV
+     - at most 1.5
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - trim
+     - trim_step
+     - 0.4 mV
+     - at most 0.5
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - trim
+     - trim_range
+     - 12.6 mV
+     - at least 8
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - trim
+     - trim_comparator
+     - 0.429791 mV
+     - at most 0.5
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - trim
+     - trim_late_reference
+     - 9.74556e-08 mV
+     - at most 1.5
+     - met
    * - ff_hot at 1.62 V, -40 C
      - bias
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - bias_startup
+     - 0.9054547 us
+     - at most 2
+     - met
    * - ff_hot at 1.62 V, -40 C
      - ota
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - ota_gain
+     - 24.7832 dB
+     - at least 50
+     - missed
+   * - ff_hot at 1.62 V, -40 C
+     - ota
+     - mirror_pole
+     - 28.65331 MHz
+     - at least 40
+     - missed
+   * - ff_hot at 1.62 V, -40 C
+     - ota
+     - fb_pole
+     - 40.65948 MHz
+     - at least 40
+     - met
    * - ff_hot at 1.62 V, -40 C
      - dac
-     - (none)
+     - dac_monotonic
      -
-     - the bench printed no row
-     - no rows
+     - 1 (at least 1) at ff_hot temp=-40.0 vdd=1.62
+     - met
    * - ff_hot at 1.62 V, -40 C
      - calsw
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - s1_pole
+     - 471.614 MHz
+     - at least 50
+     - met
    * - ff_hot at 1.62 V, -40 C
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.6788, offset_mv=7.6953, offset_cm0v8_mv=-4.7734, offset_cm1v0_mv=-6.3203, offset_cmhigh_mv=-7.6953, kick_mv=2.1429, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.18332
+     - printed
    * - ff_hot at 1.62 V, 85 C
      - startup
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - function_tt
+     - 7.77979 mV
+     - at most 12
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - startup
+     - function
+     - 7.77979 mV
+     - at most 12
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - startup
+     - startup
+     - 9.54291 us
+     - at most 20
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - startup
+     - ground_current
+     - 131.075 uA
+     - at most 120
+     - missed
+   * - ff_hot at 1.62 V, 85 C
+     - startup
+     - vref_unpowered
+     - 0.721277 uA
+     - at most 1
+     - met
    * - ff_hot at 1.62 V, 85 C
      - loop
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - phase_margin
+     - 61.1785 deg
+     - at least 45
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - loop
+     - phase_margin_55
+     - 61.1785 deg
+     - at least 55
+     - met
    * - ff_hot at 1.62 V, 85 C
      - psrr
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - psrr_dc
+     - 50.73042 dB
+     - at least 50
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - psrr
+     - psrr_100k
+     - 29.87715 dB
+     - at least 26
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - psrr
+     - psrr_1m
+     - 10.07228 dB
+     - at least 20
+     - missed
    * - ff_hot at 1.62 V, 85 C
      - loadstep
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - undershoot
+     - 155.071 mV
+     - at most 200
+     - met
    * - ff_hot at 1.62 V, 85 C
      - trim
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - trim_skew
+     - 0.238197 mV
+     - at most 1.5
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - trim
+     - trim_step
+     - 0.4 mV
+     - at most 0.5
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - trim
+     - trim_range
+     - 12.6 mV
+     - at least 8
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - trim
+     - trim_comparator
+     - 0.854229 mV
+     - at most 0.5
+     - missed
+   * - ff_hot at 1.62 V, 85 C
+     - trim
+     - trim_late_reference
+     - 2.22045e-13 mV
+     - at most 1.5
+     - met
    * - ff_hot at 1.62 V, 85 C
      - bias
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - bias_startup
+     - 1.153743 us
+     - at most 2
+     - met
    * - ff_hot at 1.62 V, 85 C
      - ota
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - ota_gain
+     - 16.5302 dB
+     - at least 50
+     - missed
+   * - ff_hot at 1.62 V, 85 C
+     - ota
+     - mirror_pole
+     - 23.72823 MHz
+     - at least 40
+     - missed
+   * - ff_hot at 1.62 V, 85 C
+     - ota
+     - fb_pole
+     - 42.19842 MHz
+     - at least 40
+     - met
    * - ff_hot at 1.62 V, 85 C
      - dac
-     - (none)
+     - dac_monotonic
      -
-     - the bench printed no row
-     - no rows
+     - 1 (at least 1) at ff_hot temp=85.0 vdd=1.62
+     - met
    * - ff_hot at 1.62 V, 85 C
      - calsw
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - s1_pole
+     - 508.596 MHz
+     - at least 50
+     - met
    * - ff_hot at 1.62 V, 85 C
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.6712, offset_mv=8.2266, offset_cm0v8_mv=-5.4141, offset_cm1v0_mv=-6.9609, offset_cmhigh_mv=-8.2266, kick_mv=2.056, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=58.7
+     - printed
    * - ff_hot at 1.98 V, -40 C
      - startup
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - function_tt
+     - 2.11419 mV
+     - at most 12
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - startup
+     - function
+     - 2.11419 mV
+     - at most 12
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - startup
+     - startup
+     - 10.0529 us
+     - at most 20
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - startup
+     - ground_current
+     - 114.807 uA
+     - at most 120
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - startup
+     - vref_unpowered
+     - 0.641918 uA
+     - at most 1
+     - met
    * - ff_hot at 1.98 V, -40 C
      - loop
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - phase_margin
+     - 56.3493 deg
+     - at least 45
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - loop
+     - phase_margin_55
+     - 56.3493 deg
+     - at least 55
+     - met
    * - ff_hot at 1.98 V, -40 C
      - psrr
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - psrr_dc
+     - 64.65525 dB
+     - at least 50
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - psrr
+     - psrr_100k
+     - 32.22367 dB
+     - at least 26
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - psrr
+     - psrr_1m
+     - 12.30851 dB
+     - at least 20
+     - missed
    * - ff_hot at 1.98 V, -40 C
      - loadstep
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - undershoot
+     - 108.047 mV
+     - at most 200
+     - met
    * - ff_hot at 1.98 V, -40 C
      - trim
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - trim_skew
+     - 0.0241464 mV
+     - at most 1.5
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - trim
+     - trim_step
+     - 0.384615 mV
+     - at most 0.5
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - trim
+     - trim_range
+     - 12.1154 mV
+     - at least 8
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - trim
+     - trim_comparator
+     - 0.415058 mV
+     - at most 0.5
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - trim
+     - trim_late_reference
+     - 5.38527e-08 mV
+     - at most 1.5
+     - met
    * - ff_hot at 1.98 V, -40 C
      - bias
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - bias_startup
+     - 0.6794723 us
+     - at most 2
+     - met
    * - ff_hot at 1.98 V, -40 C
      - ota
-     - (none)
+     - ota_gain
      -
-     - the bench printed no row
-     - no rows
+     - 1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log
+     - not measured
+   * - ff_hot at 1.98 V, -40 C
+     - ota
+     - mirror_pole
+     -
+     - 1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log
+     - not measured
+   * - ff_hot at 1.98 V, -40 C
+     - ota
+     - fb_pole
+     -
+     - 1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log
+     - not measured
    * - ff_hot at 1.98 V, -40 C
      - dac
-     - (none)
+     - dac_monotonic
      -
-     - the bench printed no row
-     - no rows
+     - 1 (at least 1) at ff_hot temp=-40.0 vdd=1.98
+     - met
    * - ff_hot at 1.98 V, -40 C
      - calsw
-     - (none)
-     -
-     - the bench printed no row
-     - no rows
+     - s1_pole
+     - 856.117 MHz
+     - at least 50
+     - met
    * - ff_hot at 1.98 V, -40 C
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.5912, offset_mv=12.414, offset_cm0v8_mv=-5.4453, offset_cm1v0_mv=-6.5234, offset_cmhigh_mv=-12.414, kick_mv=2.8835, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.28067
+     - printed
    * - ff_hot
      - startup
      - function_tt
@@ -726,8 +1116,8 @@ Each bench ran once, without mismatch, at each point below (`signoff sim runs/cr
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.6209, offset_mv=12.383, offset_cm0v8_mv=-6.0703, offset_cm1v0_mv=-7.2578, offset_cmhigh_mv=-12.383, kick_mv=2.7439, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=110.76
+     - printed
    * - tt_rc_high
      - startup
      - function_tt
@@ -864,8 +1254,8 @@ Each bench ran once, without mismatch, at each point below (`signoff sim runs/cr
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.7555, offset_mv=9.7734, offset_cm0v8_mv=-5.1641, offset_cm1v0_mv=-6.4766, offset_cmhigh_mv=-9.7734, kick_mv=2.2331, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.90609
+     - printed
    * - tt_rc_low
      - startup
      - function_tt
@@ -1002,82 +1392,47 @@ Each bench ran once, without mismatch, at each point below (`signoff sim runs/cr
      - strongarm
      - (none)
      -
-     - the bench printed no row
-     - no rows
+     - delay_ns=0.7555, offset_mv=9.7734, offset_cm0v8_mv=-5.1641, offset_cm1v0_mv=-6.4766, offset_cmhigh_mv=-9.7734, kick_mv=2.2331, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.90609
+     - printed
 
 Rows not met at a crossing:
 
 - psrr_1m at ss_cold: missed, 8.13013 dB (at least 20)
 - ota_gain at ss_cold: missed, 27.3388 dB (at least 50)
 - mirror_pole at ss_cold: missed, 26.59207 MHz (at least 40)
-- (none) at ss_cold: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ss_cold at 1.98 V, -40 C: no rows,   (the bench printed no row)
+- psrr_1m at ss_cold at 1.98 V, -40 C: missed, 8.823219 dB (at least 20)
+- trim_comparator at ss_cold at 1.98 V, -40 C: missed, 0.816159 mV (at most 0.5)
+- ota_gain at ss_cold at 1.98 V, -40 C: missed, 27.1584 dB (at least 50)
+- mirror_pole at ss_cold at 1.98 V, -40 C: missed, 27.60302 MHz (at least 40)
 - psrr_1m at ss_hot: missed, 7.096274 dB (at least 20)
 - ota_gain at ss_hot: missed, 19.9984 dB (at least 50)
 - mirror_pole at ss_hot: missed, 21.98491 MHz (at least 40)
-- (none) at ss_hot: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ss_hot at 1.98 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.62 V, 85 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
-- (none) at ff_hot at 1.98 V, -40 C: no rows,   (the bench printed no row)
+- psrr_1m at ss_hot at 1.98 V, 85 C: missed, 8.283618 dB (at least 20)
+- trim_comparator at ss_hot at 1.98 V, 85 C: missed, 0.811866 mV (at most 0.5)
+- ota_gain at ss_hot at 1.98 V, 85 C: missed, 19.784 dB (at least 50)
+- mirror_pole at ss_hot at 1.98 V, 85 C: missed, 22.48643 MHz (at least 40)
+- psrr_1m at ff_hot at 1.62 V, -40 C: missed, 11.4495 dB (at least 20)
+- ota_gain at ff_hot at 1.62 V, -40 C: missed, 24.7832 dB (at least 50)
+- mirror_pole at ff_hot at 1.62 V, -40 C: missed, 28.65331 MHz (at least 40)
+- ground_current at ff_hot at 1.62 V, 85 C: missed, 131.075 uA (at most 120)
+- psrr_1m at ff_hot at 1.62 V, 85 C: missed, 10.07228 dB (at least 20)
+- trim_comparator at ff_hot at 1.62 V, 85 C: missed, 0.854229 mV (at most 0.5)
+- ota_gain at ff_hot at 1.62 V, 85 C: missed, 16.5302 dB (at least 50)
+- mirror_pole at ff_hot at 1.62 V, 85 C: missed, 23.72823 MHz (at least 40)
+- psrr_1m at ff_hot at 1.98 V, -40 C: missed, 12.30851 dB (at least 20)
+- ota_gain at ff_hot at 1.98 V, -40 C: not measured,   (1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log)
+- mirror_pole at ff_hot at 1.98 V, -40 C: not measured,   (1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log)
+- fb_pole at ff_hot at 1.98 V, -40 C: not measured,   (1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log)
 - ground_current at ff_hot: missed, 134.313 uA (at most 120)
 - psrr_1m at ff_hot: missed, 11.63749 dB (at least 20)
 - trim_comparator at ff_hot: missed, 0.829781 mV (at most 0.5)
 - ota_gain at ff_hot: missed, 16.3048 dB (at least 50)
 - mirror_pole at ff_hot: missed, 24.15313 MHz (at least 40)
-- (none) at ff_hot: no rows,   (the bench printed no row)
 - psrr_1m at tt_rc_high: missed, 8.175553 dB (at least 20)
 - trim_comparator at tt_rc_high: missed, 0.816677 mV (at most 0.5)
 - ota_gain at tt_rc_high: missed, 23.0012 dB (at least 50)
 - mirror_pole at tt_rc_high: missed, 22.23754 MHz (at least 40)
-- (none) at tt_rc_high: no rows,   (the bench printed no row)
 - ground_current at tt_rc_low: missed, 126.751 uA (at most 120)
 - psrr_1m at tt_rc_low: missed, 11.88005 dB (at least 20)
 - ota_gain at tt_rc_low: missed, 20.5126 dB (at least 50)
 - mirror_pole at tt_rc_low: missed, 27.49398 MHz (at least 40)
-- (none) at tt_rc_low: no rows,   (the bench printed no row)

@@ -184,6 +184,16 @@ The first cut was reviewed once it met every transistor row at three corners. It
      - Leaves the zero's tracking unproven
      - Row phase_margin_mismatch, 10 samples at ss_cold, ss_hot and ff_hot, and the loop bench prints Rz·gm(Mp) at 50 uA and 5 mA.
      - loop bench (row phase_margin_mismatch, 50.4 degrees at ss_cold of record; row rz_tracking, open at ss_cold)
+   * - M2
+     - Ten samples a corner say little about the accuracy's tails.
+     - Hides the trim's worth
+     - ``make accuracy-100``: 100 samples at ss_cold and ff_hot. The trimmed error is 2.07 mV mean and 2.45 mV worst at ss_cold, and 10.3 mV mean and 11.9 mV worst at ff_hot, where the trimmed mean is above the untrimmed 9.8 mV, because the trim nulls the offset with the OTA output at the diode node and the light-load error comes from its output sitting 0.16 V below vin.
+     - doc/accuracy_100.rst (run at commit 584fb67)
+   * - M3
+     - The benches had not run where the corners cross.
+     - Hides a corner-crossing miss
+     - ``make crossings``: the regulator's benches and the block benches at ss and ff at both ends of supply and temperature, and tt with both passives high and both low. The misses beyond the rows already open are ground current at tt with passives low (126.8 uA) and the ota bench, which did not finish at ff, 1.98 V, -40 C. Both are on the pending list.
+     - doc/crossings.rst (run at commit 19acaeb)
    * - F1
      - Two circuit faults were not planted yet.
      - Leaves the benches unproven
