@@ -133,7 +133,7 @@ The faults rerun the loop and psrr benches at each corner. The spec check of the
 
 ## Open items
 
-`signoff/pending` lists every row, fault and record that is not met or not built yet: the behavioural model, the controller's own bench, reset test and flow, the controller's planted fault, the rows ota_gain, mirror_pole, rz_tracking and trim_comparator with their figures, the stretch row psrr_1m, and the datasheet.
+`signoff/pending` lists every row, fault and record that is not met or not built yet: the behavioural model, the controller's own bench, reset test and flow, the controller's planted fault, the rows ota_gain, mirror_pole, rz_tracking and trim_comparator with their figures, the stretch row psrr_1m, three misses at the crossings of the corners, and the datasheet.
 
 ## Repository
 
