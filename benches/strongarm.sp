@@ -45,19 +45,16 @@ let step = 0
 let vpv = 0
 let vnv = 0
 let preset = 0
-let cmhigh = supply - 0.5
 
-* Decide +-20 mV at both ends of the common-mode range, 0.8 V and 0.5 V below the rail
-* Behind the OTA's gain of about 90 that is near 0.2 mV at the OTA input, and it clears the 5 to 12 mV of
-* systematic offset that kickback onto the high-impedance input leaves. The diode node stays 0.48 V below vin or more.
+* Decide +-2 mV at both ends of the common-mode range
 * The first strobe presets the latch to the wrong answer, the second decides, and the latch must hold until 200 ns.
 * A case that fails reports a delay of 0, so read the delay beside the four flags.
-foreach cm 0.8 $&cmhigh
-  foreach dmv 20 -20
+foreach cm 0.8 1.45
+  foreach dmv 2 -2
     echo "deciding $dmv mV at $cm V"
     let vpv = $cm + $dmv*0.5e-3
     let vnv = $cm - $dmv*0.5e-3
-    let preset = 0.002*$dmv
+    let preset = 0.01*$dmv
     alter vp dc = vpv
     alter vn dc = vnv
     alter @vpre[pulse] = [ $&preset 0 40n 1n 1n 1 2 ]
@@ -89,7 +86,7 @@ meas tran iidle avg i(vsup) from=1u to=2u > /dev/null
 let idle = -iidle*1e9
 
 * Find the switching point by bisection, 13 halvings of +-64 mV
-foreach cm 0.8 1.0 $&cmhigh
+foreach cm 0.8 1.0 1.45
   echo "bisecting at $cm V"
   alter @vpre[pulse] = [ 0 0 40n 1n 1n 1 2 ]
   alter @vstrobe[pulse] = [ 0 $&supply 1n 200p 200p 20n 40n ]
@@ -129,17 +126,17 @@ echo "offset_cm0v8_mv = $&value"
 let value = offset[1]
 echo "offset_cm1v0_mv = $&value"
 let value = offset[2]
-echo "offset_cmhigh_mv = $&value"
+echo "offset_cm1v45_mv = $&value"
 let value = vecmax(kick)
 echo "kick_mv = $&value"
 let value = result[0]
-echo "cm0v8_plus_ok = $&value"
+echo "cm0v8_plus2mv_ok = $&value"
 let value = result[1]
-echo "cm0v8_minus_ok = $&value"
+echo "cm0v8_minus2mv_ok = $&value"
 let value = result[2]
-echo "cmhigh_plus_ok = $&value"
+echo "cm1v45_plus2mv_ok = $&value"
 let value = result[3]
-echo "cmhigh_minus_ok = $&value"
+echo "cm1v45_minus2mv_ok = $&value"
 let value = idle
 echo "idle_na = $&value"
 .endc

@@ -90,7 +90,7 @@ The DAC reference loop started too slowly at ss_cold
    The loop that sets the DAC's unit current from vref across a resistor slewed its 0.5 pF Miller capacitor from one bias unit, and the bias bench's start-up time after en rose to 2.29 us at ss_cold against 2 us. The capacitor is now 0.25 pF, which gives 1.37 us. Two tail units with 0.25 pF oscillated at tt.
 
 A larger comparator pair decides with a systematic offset
-   The StrongARM pair went from 0.42/0.15 um to 2/0.5 um, with its clock-driven dummies scaled to match. Its offset is 12 mV rms over 20 mismatch samples of the ``strongarm`` bench at tt. Moved by 3 sigma (36 mV) either way, it shifts the calibrated output by one trim step, 0.41 to 0.42 mV, at tt, ss_cold and ss_hot, but by two steps, 0.85 mV, at ff_hot (trim bench), against the 0.5 mV of row trim_comparator. A 4/0.5 um pair brought ff_hot to 0.42 mV for an assumed 25.5 mV of 3 sigma, but 20 samples then gave 9.6 mV rms, not the 8.5 mV that the area alone predicts, so the pair is no longer the only contributor, and its mean offset grew to 13 mV. The 2/0.5 um pair stays, and the row stays open at ff_hot. The larger pair also kicks the high-impedance input harder, leaving 5 to 12 mV of systematic offset in the bench, so the bench's decision checks are at ±20 mV (0.2 mV at the OTA input) and at a common mode 0.5 V below the rail, the highest that the diode node reaches.
+   The StrongARM pair went from 0.42/0.15 um to 2/0.5 um, with its clock-driven dummies scaled to match. Its offset is 12 mV rms over 20 mismatch samples of the ``strongarm`` bench at tt. Moved by 3 sigma (36 mV) either way, it shifts the calibrated output by one trim step, 0.41 to 0.42 mV, at tt, ss_cold and ss_hot, but by two steps, 0.85 mV, at ff_hot (trim bench), against the 0.5 mV of row trim_comparator. A 4/0.5 um pair brought ff_hot to 0.42 mV for an assumed 25.5 mV of 3 sigma, but 20 samples then gave 9.6 mV rms, not the 8.5 mV that the area alone predicts, so the pair is no longer the only contributor, and its mean offset grew to 13 mV. The 2/0.5 um pair stays, and the row stays open at ff_hot. The larger pair also kicks the high-impedance input harder and leaves an offset as drawn of -4.5 to -12.4 mV, so the ``strongarm`` bench's -2 mV decisions now come out wrong at every corner. Behind the OTA's gain that offset is 0.05 to 0.14 mV at the OTA input, and it is on the pending list.
 
 The ota bench spent minutes in gmin stepping
    After the DAC reference loop went into the bias block, every point of the ota bench's DC sweeps needed dynamic gmin stepping, and one corner took 5 to 6 minutes. The sweeps now step 0.5 mV, which takes about a minute a corner, and the crossings are interpolated between points as before.

@@ -95,7 +95,7 @@ The project adds rows of its own in `signoff/swaldo.toml`, from the same run:
 | phase_margin_mismatch, 10 samples at ss_cold, ss_hot and ff_hot | at least 45 deg | 50.4 deg | ss_cold, sample 8 | met |
 | rz_tracking, Rz·gm(Mp) within 30% of 9.4, same samples | at most 30% | 45% | ss_cold, sample 8 | not met, open |
 
-Each drawn block also has a configuration of its own in `signoff/`, which checks DRC and LVS and one row on its extracted netlist at tt, ss_cold and ff_hot:
+Each drawn block also has a configuration of its own in `signoff/`, which checks DRC and LVS and one row on its extracted netlist at tt, ss_cold and ff_hot. The areas are the figures of `.ci/run` at commit ae40d53:
 
 | Configuration | Row | Area |
 |---|---|---|
@@ -133,7 +133,7 @@ The faults rerun the loop and psrr benches at each corner. The spec check of the
 
 ## Open items
 
-`signoff/pending` lists every row, fault and record that is not met or not built yet: the behavioural model, the controller's own bench, reset test and flow, the controller's planted fault, the rows ota_gain, mirror_pole, rz_tracking and trim_comparator with their figures, the stretch row psrr_1m, three misses at the crossings of the corners, and the datasheet.
+`signoff/pending` lists every row, fault and record that is not met or not built yet: the behavioural model, the controller's own bench, reset test and flow, the controller's planted fault, the rows ota_gain, mirror_pole, rz_tracking and trim_comparator with their figures, the stretch row psrr_1m, three misses at the crossings of the corners, the comparator bench's -2 mV decisions, and the datasheet.
 
 ## Repository
 
