@@ -103,7 +103,7 @@ Each drawn block also has a configuration of its own in `signoff/`, which checks
 | `signoff/swaldo_comp.toml` | rz_tracking of the Miller network with the pass device's replica, at most 30% | 12942 um2 |
 | `signoff/swaldo_dac.toml` | dac_monotonic | 9686 um2 |
 
-Longer runs are recorded in `doc/`: 100 mismatch samples of the accuracy bench at ss_cold and ff_hot in `doc/accuracy_100.rst` (worst trimmed error 11.9 mV at ff_hot), and every bench where the corners cross in `doc/crossings.rst`.
+Longer runs are recorded in `doc/`: 100 mismatch samples of the accuracy bench at ss_cold and ff_hot in `doc/accuracy_100.rst` (worst trimmed error 11.9 mV at ff_hot), and every bench where the corners cross in `doc/crossings.rst`. That record was made at commit 19acaeb, when the strongarm bench decided ±20 mV at 0.5 V below the rail; it now decides ±2 mV at 1.45 V, as before this work, so its strongarm lines are not the present bench's.
 
 The ground current leaves out the controller's leakage, because d_cosim draws no supply current. The figure will come from the flow's power report once the controller has been through the flow.
 
