@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""swaldo model bench: block runs, model run and transistor run at one corner."""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+FREQUENCY = 100e3
+TONE = 0.02
+LIGHT = 50e-6
+HEAVY = 5e-3
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+def fail(message):
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def write_deck(name, folder):
+    text = open(os.path.join(ROOT, "model", name)).read()
+    text = text.replace(".include SIGNOFF_HEADER", ".include " + os.environ["SIGNOFF_HEADER"])
+    text = text.replace(".include SIGNOFF_NETLIST", ".include " + os.environ["SIGNOFF_NETLIST"])
+    text = text.replace(".include ROOT/", ".include " + ROOT + "/")
+    path = os.path.join(folder, name)
+    with open(path, "w") as deck:
+        deck.write(text)
+    return path
+
+
+def run_deck(name, folder, expected):
+    path = write_deck(name, folder)
+    log = os.path.join(folder, name.replace(".sp", ".log"))
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if result.returncode != 0:
+        fail(f"ngspice failed on {name} (see {log})")
+    for line in text.splitlines():
+        if line.lower().lstrip().startswith("error") or "error:" in line.lower():
+            fail(f"{name}: {line.strip()}")
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                fail(f"{name}: unparsed line '{line.strip()}'")
+    missing = [key for key in expected if key not in values]
+    if missing:
+        fail(f"{name} printed no {', '.join(missing)}")
+    return values
+
+
+def tone_amplitude(path, column):
+    """Amplitude of the 100 kHz component over the whole periods in the file."""
+    rows = []
+    for line in open(path):
+        fields = line.split()
+        if fields:
+            rows.append((float(fields[0]), float(fields[column])))
+    if len(rows) < 100:
+        fail(f"{path} holds {len(rows)} samples")
+    period = 1 / FREQUENCY
+    start = rows[0][0]
+    periods = int((rows[-1][0] - start) / period + 1e-6)
+    if periods < 2:
+        fail(f"{path} spans fewer than two periods")
+    end = start + periods * period
+    total = 0j
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if t0 >= end:
+            break
+        t1c = min(t1, end)
+        v1c = v0 + (v1 - v0) * (t1c - t0) / (t1 - t0)
+        # Trapezoids of v e^{-jwt}
+        w = 2 * math.pi * FREQUENCY
+        total += 0.5 * (v0 * cmath.exp(-1j * w * t0) + v1c * cmath.exp(-1j * w * t1c)) * (t1c - t0)
+    return 2 * abs(total) / (end - start)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        fail("SIGNOFF_DIR is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+
+    # Pass device, Miller network, divider and output capacitor
+    print("model: simulating the pass device and Miller network", flush=True)
+    passive = run_deck("pass.sp", folder, [
+        "gate_light", "gate_heavy", "beta", "g_div", "gm_light", "gm_heavy", "cgd_light", "cgd_heavy",
+        "cgs_light", "cgs_heavy", "c_out", "gds_light", "gds_heavy", "rz_light", "rz_heavy", "cc_heavy"])
+
+    # Error amplifier held at the two gate voltages
+    print("model: simulating the error amplifier", flush=True)
+    with open(os.path.join(folder, "gates.spice"), "w") as gates:
+        gates.write(f".param gate_light={passive['gate_light']:.6g} gate_heavy={passive['gate_heavy']:.6g}\n")
+    amplifier = run_deck("ota.sp", folder, [
+        "tail_heavy", "mid_heavy", "zero_heavy", "full_heavy", "gm1_heavy", "go_light", "go_heavy",
+        "gsup_light", "gsup_heavy"])
+
+    # Write the model's parameters
+    parameters = {
+        "GM1": amplifier["gm1_heavy"],
+        "GO_LIGHT": amplifier["go_light"],
+        "GO_HEAVY": amplifier["go_heavy"],
+        "GSUP_LIGHT": amplifier["gsup_light"],
+        "GSUP_HEAVY": amplifier["gsup_heavy"],
+        "I_TAIL": amplifier["tail_heavy"],
+        "VOS": -amplifier["mid_heavy"] / amplifier["gm1_heavy"],
+        "TRIM_STEP": (amplifier["full_heavy"] - amplifier["zero_heavy"]) / (63 * amplifier["gm1_heavy"]),
+        "I_LIGHT": LIGHT,
+        "I_HEAVY": HEAVY,
+        "VSG_HEAVY": vdd - passive["gate_heavy"],
+        "GM_LIGHT": passive["gm_light"],
+        "GM_HEAVY": passive["gm_heavy"],
+        "GDS_LIGHT": passive["gds_light"],
+        "GDS_HEAVY": passive["gds_heavy"],
+        "CGS_LIGHT": passive["cgs_light"],
+        "CGS_HEAVY": passive["cgs_heavy"],
+        "CGD_LIGHT": passive["cgd_light"],
+        "CGD_HEAVY": passive["cgd_heavy"],
+        "CC": passive["cc_heavy"],
+        "RZ_LIGHT": passive["rz_light"],
+        "RZ_HEAVY": passive["rz_heavy"],
+        "BETA": passive["beta"],
+        "G_DIV": passive["g_div"],
+        "COUT": passive["c_out"],
+        "VIN_RUN": vdd,
+    }
+    for name, value in parameters.items():
+        if not math.isfinite(value) or (value <= 0 and name not in ("VOS",)):
+            fail(f"parameter {name} = {value} is not usable")
+    with open(os.path.join(folder, "model_params.svh"), "w") as out:
+        out.write("// Written by benches/model.py from this run's block simulations\n")
+        out.write(",\n".join(f"        .{name}({value:.6e})" for name, value in parameters.items()) + "\n")
+    for name, value in parameters.items():
+        print(f"param_{name.lower()} = {value:.6g}")
+
+    # Run the model with the tone
+    print("model: running the model in Icarus", flush=True)
+    image = os.path.join(folder, "model.vvp")
+    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", image,
+                    "-Pswaldo_ripple_tb.VDD=" + repr(vdd), "-Pswaldo_ripple_tb.VREF=" + repr(vref),
+                    "-Pswaldo_ripple_tb.ILOAD=" + repr(HEAVY), "-Pswaldo_ripple_tb.TONE=" + repr(TONE),
+                    os.path.join(ROOT, "model", "swaldo_model.sv"), os.path.join(ROOT, "model", "ripple_tb.sv"),
+                    os.path.join(ROOT, "logic", "swaldo_ctrl.sv")], cwd=folder, check=True)
+    result = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True)
+    print(result.stdout, end="")
+    if result.returncode != 0 or "ready at" not in result.stdout:
+        fail("the model did not power up")
+
+    # Run the transistors with the same tone
+    print("model: running the transistors with the tone", flush=True)
+    run_deck("ripple.sp", folder, [])
+
+    # Compare the ripple at 100 kHz
+    model_ripple = tone_amplitude(os.path.join(folder, "model_vout.txt"), 1)
+    model_tone = tone_amplitude(os.path.join(folder, "model_vout.txt"), 2)
+    transistor_ripple = tone_amplitude(os.path.join(folder, "transistor_vout.txt"), 1)
+    transistor_tone = tone_amplitude(os.path.join(folder, "transistor_vout.txt"), 3)
+    print(f"model_tone_mv = {model_tone * 1e3:.4f}")
+    print(f"transistor_tone_mv = {transistor_tone * 1e3:.4f}")
+    print(f"model_ripple_mv = {model_ripple * 1e3:.4f}")
+    print(f"transistor_ripple_mv = {transistor_ripple * 1e3:.4f}")
+    print(f"psrr_100k_db = {20 * math.log10(model_tone / model_ripple):.3f}")
+    print(f"transistor_psrr_100k_db = {20 * math.log10(transistor_tone / transistor_ripple):.3f}")
+    print(f"ripple_error_db = {abs(20 * math.log10(model_ripple / transistor_ripple)):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,204 @@
+// swaldo regulator model
+
+`timescale 1ns / 1ps
+
+// The default parameters are those of the block runs at tt of the model
+// bench (signoff sim signoff/swaldo.toml model --corner tt, drawn blocks
+// extracted). The bench itself passes each corner's own values.
+module swaldo_model #(
+    // Error amplifier, with its output held at the gate for 50 uA and 5 mA
+    parameter real GM1        = 467.3e-6,  // S
+    parameter real GO_LIGHT   = 6.165e-6,  // S
+    parameter real GO_HEAVY   = 4.734e-6,  // S
+    parameter real GSUP_LIGHT = 6.119e-6,  // S, output current per volt of vin
+    parameter real GSUP_HEAVY = 4.649e-6,  // S
+    parameter real I_TAIL     = 60.57e-6,  // A
+    parameter real VOS        = -1.845e-3, // V, at mid-scale
+    parameter real TRIM_STEP  = 0.3852e-3, // V for one code
+
+    // Pass device at 50 uA and 5 mA
+    parameter real I_LIGHT    = 50e-6,     // A
+    parameter real I_HEAVY    = 5e-3,      // A
+    parameter real VSG_HEAVY  = 0.7101,    // V
+    parameter real GM_LIGHT   = 0.9203e-3, // S
+    parameter real GM_HEAVY   = 34.93e-3,  // S
+    parameter real GDS_LIGHT  = 42.46e-6,  // S
+    parameter real GDS_HEAVY  = 1.646e-3,  // S
+    parameter real CGS_LIGHT  = 2.155e-12, // F, gate to vin
+    parameter real CGS_HEAVY  = 3.703e-12, // F
+    parameter real CGD_LIGHT  = 0.1413e-12,// F, gate to vout
+    parameter real CGD_HEAVY  = 1.235e-12, // F
+
+    // Miller network
+    parameter real CC         = 21.5e-12,  // F
+    parameter real RZ_LIGHT   = 9384.0,    // Ohm, with I(Mp) = 50 uA
+    parameter real RZ_HEAVY   = 266.1,     // Ohm, with I(Mp) = 5 mA
+
+    // Divider and output
+    parameter real BETA       = 0.9231,
+    parameter real G_DIV      = 23.08e-6,  // S
+    parameter real COUT       = 200.5e-12, // F
+
+    // Supply and output of the block runs
+    parameter real VIN_RUN    = 1.8,       // V
+    parameter real VOUT_RUN   = 1.30,      // V
+
+    // Power-up
+    parameter real T_BIAS     = 1400.0,    // ns, row bias_startup
+    parameter real R_S2       = 2e3,       // Ohm, S2 holding the gate at vin
+
+    // Time step, well under Rz Cc at 5 mA
+    parameter real STEP       = 0.05       // ns
+) (
+    input  real        vin,
+    input  real        vref,
+    input  real        iload,
+    input  logic       en,
+    input  logic       clk,
+    output real        vout,
+    output logic       ready,
+    output logic [5:0] trim
+);
+
+    // Input offset at mid-scale, which a testbench may move
+    real vos = VOS;
+
+    // Analog state
+    real vgate = 0.0;
+    real vcc = 0.0;
+    real vin_last = -1.0;
+    real en_rise = 0.0;
+
+    // Monitors and controller
+    logic bias_up = 1'b0;
+    logic supply_good = 1'b0;
+    logic reference_good = 1'b0;
+    logic bias_ok;
+    logic cmp = 1'b0;
+    logic cal;
+    logic eq;
+    logic strobe;
+
+    // Exponents of the laws between the two loads
+    real gm_exponent;
+    real gds_exponent;
+    real rz_exponent;
+    real vg_run;
+
+    initial begin
+        vout = 0.0;
+        gm_exponent  = $ln(GM_HEAVY / GM_LIGHT) / $ln(I_HEAVY / I_LIGHT);
+        gds_exponent = $ln(GDS_HEAVY / GDS_LIGHT) / $ln(I_HEAVY / I_LIGHT);
+        rz_exponent  = $ln(RZ_LIGHT / RZ_HEAVY) / $ln(I_HEAVY / I_LIGHT);
+        vg_run       = VIN_RUN - VSG_HEAVY;
+
+        // Keep the square-to-exponential law defined
+        if (gm_exponent > 0.99)
+            gm_exponent = 0.99;
+    end
+
+    assign bias_ok = bias_up & supply_good & reference_good;
+
+    swaldo_ctrl controller (
+        .clk     (clk),
+        .en      (en),
+        .bias_ok (bias_ok),
+        .cmp     (cmp),
+        .cal     (cal),
+        .eq      (eq),
+        .strobe  (strobe),
+        .trim    (trim),
+        .ready   (ready)
+    );
+
+    // Offset at the amplifier's input with the present code
+    function automatic real offset(input logic [5:0] code);
+        return vos + TRIM_STEP * (real'(code) - 32.0);
+    endfunction
+
+    // Comparator: the amplifier output rises above the diode node when
+    // its input-referred offset is positive
+    always @(posedge strobe)
+        cmp <= (offset(trim) > 0.0);
+
+    always @(posedge en)
+        en_rise = $realtime;
+
+    // Pass current: gm = GM_HEAVY (I / I_HEAVY)^gm_exponent, integrated over Vsg
+    function automatic real saturation_current(input real vsg);
+        real base;
+        base = 1.0 + (1.0 - gm_exponent) * GM_HEAVY * (vsg - VSG_HEAVY) / I_HEAVY;
+        return (base > 0.0) ? I_HEAVY * base ** (1.0 / (1.0 - gm_exponent)) : 0.0;
+    endfunction
+
+    // Step the continuous parts
+    always #(STEP) begin : step
+        real dt, dvin, load, weight;
+        real cgs, cgd, go, gsup, rz;
+        real isat, gds, ipass, iota, iz, igate, iout, iload_now;
+        real qgate, qout, det, dvgate, dvout;
+
+        dt = STEP * 1e-9;
+        if (vin_last < 0.0)
+            vin_last = vin;
+        dvin = vin - vin_last;
+        vin_last = vin;
+
+        // Bias, supply-good with hysteresis, reference present
+        bias_up = en && ($realtime - en_rise >= T_BIAS);
+        if (!supply_good && vin * 34.0 / 43.0 > vref)
+            supply_good = 1'b1;
+        else if (supply_good && vin * 34.0 / 41.0 < vref)
+            supply_good = 1'b0;
+        reference_good = (vref > vin * 22.0 / 43.0);
+
+        // Pass device
+        isat = saturation_current(vin - vgate);
+        gds = GDS_HEAVY * (isat / I_HEAVY) ** gds_exponent;
+        ipass = isat + gds * (vin - vout - (VIN_RUN - VOUT_RUN));
+        if (ipass < 0.0 || vin <= vout)
+            ipass = 0.0;
+
+        // Values that follow the load, on a log scale between 50 uA and 5 mA
+        load = (ipass > 1e-7) ? ipass : 1e-7;
+        weight = $ln(load / I_LIGHT) / $ln(I_HEAVY / I_LIGHT);
+        if (weight < 0.0) weight = 0.0;
+        if (weight > 1.0) weight = 1.0;
+        cgs  = CGS_LIGHT + weight * (CGS_HEAVY - CGS_LIGHT);
+        cgd  = CGD_LIGHT + weight * (CGD_HEAVY - CGD_LIGHT);
+        go   = GO_LIGHT + weight * (GO_HEAVY - GO_LIGHT);
+        gsup = GSUP_LIGHT + weight * (GSUP_HEAVY - GSUP_LIGHT);
+
+        // Rz follows I(Mp)/N through the replica
+        rz = RZ_HEAVY * (load / I_HEAVY) ** (-rz_exponent);
+
+        // Error amplifier into the gate, or S2 while calibrating
+        iota = 0.0;
+        if (bias_up)
+            iota = I_TAIL * $tanh(GM1 * (BETA * vout - vref + offset(trim)) / I_TAIL)
+                 - go * (vgate - vg_run) + gsup * (vin - VIN_RUN);
+        igate = cal ? (vin - vgate) / R_S2 : iota;
+
+        // Miller branch from the gate through Cc and Rz to vout
+        iz = (vgate - vcc - vout) / rz;
+
+        // Load, held at zero with vout
+        iload_now = (vout > 0.0) ? iload : 0.0;
+
+        // Gate and output nodes, coupled through Cgd
+        qgate = (igate - iz) * dt + cgs * dvin;
+        qout  = (ipass + iz - iload_now - G_DIV * vout) * dt;
+        det = (cgs + cgd) * (COUT + cgd) - cgd * cgd;
+        dvgate = (qgate * (COUT + cgd) + cgd * qout) / det;
+        dvout  = (qout * (cgs + cgd) + cgd * qgate) / det;
+
+        vgate = vgate + dvgate;
+        vout  = vout + dvout;
+        vcc   = vcc + iz * dt / CC;
+
+        if (vout < 0.0) vout = 0.0;
+        if (vgate < 0.0) vgate = 0.0;
+        if (vgate > vin) vgate = vin;
+    end
+
+endmodule
