@@ -10,6 +10,7 @@ iload vout 0 pwl(0 100u 4u 100u 4.2u 5m 10u 5m 10.2u 100u 16u 100u)
 set num_threads=1
 save v(vout)
 tran 2n 16u
+wrdata loadstep.txt v(vout)
 meas tran before find v(vout) at=3.9u
 meas tran lowest min v(vout) from=4u to=10u
 meas tran loaded find v(vout) at=9.9u
