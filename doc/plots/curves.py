@@ -116,10 +116,10 @@ def new_figure(rows):
 
 def finish(plt, figure, path, head, bench, corners, extra=""):
     """Caption the figure with its run and write it."""
-    caption = (f"{SCRIPT} at commit {head}: signoff sim {CONFIG} {bench}, corners {', '.join(corners)}"
-               f"{extra}, drawn blocks extracted, no mismatch")
+    caption = (f"{SCRIPT} at commit {head}, from signoff sim {CONFIG} {bench} --samples 0 at {', '.join(corners)}\n"
+               f"Drawn blocks extracted, no mismatch{extra}")
     figure.text(0.01, 0.01, caption, fontsize=7, color="0.3")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(ROOT / path, dpi=100)
     plt.close(figure)
     size = (ROOT / path).stat().st_size
@@ -143,7 +143,7 @@ def draw_psrr(head, reuse):
     axis.set_title("Supply rejection, vin to vout")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(ncol=3, fontsize=8)
-    finish(plt, figure, "doc/psrr.png", head, "psrr", corners, "; 5 mA as the bench, 50 uA with --at iload=50u")
+    finish(plt, figure, "doc/psrr.png", head, "psrr", corners, ", 5 mA as the bench, 50 uA with --at iload=50u")
 
 
 def draw_loop(head, reuse):
@@ -171,7 +171,7 @@ def draw_loop(head, reuse):
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", alpha=0.3)
     gain_axis.legend(fontsize=8)
-    finish(plt, figure, "doc/loop.png", head, "loop", corners, "; loads 50 uA and 5 mA of the bench's six")
+    finish(plt, figure, "doc/loop.png", head, "loop", corners, ", loads 50 uA and 5 mA of the bench's six")
 
 
 def draw_powerup(head, reuse):
@@ -197,7 +197,7 @@ def draw_powerup(head, reuse):
     code_axis.set_xlim(0, time[-1] * 1e6)
     for axis in (voltage_axis, code_axis):
         axis.grid(True, alpha=0.3)
-    finish(plt, figure, "doc/powerup.png", head, "startup", ["tt"], "; first case, en at 50 uA")
+    finish(plt, figure, "doc/powerup.png", head, "startup", ["tt"], ", first of the bench's three cases (en at 50 uA)")
 
 
 def draw_loadstep(head, reuse):
@@ -216,7 +216,7 @@ def draw_loadstep(head, reuse):
     current_axis.set_xlim(0, 16)
     for axis in (voltage_axis, current_axis):
         axis.grid(True, alpha=0.3)
-    finish(plt, figure, "doc/loadstep.png", head, "loadstep", corners, "; load drawn from the deck's PWL")
+    finish(plt, figure, "doc/loadstep.png", head, "loadstep", corners, ", load current drawn from the PWL of the run's deck")
 
 
 CURVES = {"psrr": draw_psrr, "loop": draw_loop, "powerup": draw_powerup, "loadstep": draw_loadstep}
