@@ -62,6 +62,12 @@ accuracy-100: logic
 crossings: logic
 	python3 benches/record_crossings.py
 
+# Draw the datasheet's curves and the figures outside the rated range, outside CI
+.PHONY: curves
+curves: logic layout
+	python3 doc/plots/curves.py
+	python3 doc/plots/out_of_range.py
+
 # ngspice's own shim between d_cosim and a Verilated model
 NGSPICE_SHIM ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""swaldo model bench: block runs, model run and transistor run at one corner."""
+"""swaldo model bench"""
 
 import cmath
 import math
@@ -13,6 +13,11 @@ FREQUENCY = 100e3
 TONE = 0.02
 LIGHT = 50e-6
 HEAVY = 5e-3
+
+# The tone starts at 0 on the transistors, which start from their operating
+# point, and at 20 us on the model, once it has powered up. Both are compared
+# over the three periods from 10 us after the tone starts.
+SETTLED = 10e-6
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -57,12 +62,12 @@ def run_deck(name, folder, expected):
     return values
 
 
-def tone_amplitude(path, column):
-    """Amplitude of the 100 kHz component over the whole periods in the file."""
+def tone_amplitude(path, column, start=0.0):
+    """Amplitude of the 100 kHz component over the whole periods in the file from start on."""
     rows = []
     for line in open(path):
         fields = line.split()
-        if fields:
+        if fields and float(fields[0]) >= start - 1e-12:
             rows.append((float(fields[0]), float(fields[column])))
     if len(rows) < 100:
         fail(f"{path} holds {len(rows)} samples")
@@ -160,11 +165,11 @@ def main():
     print("model: running the transistors with the tone", flush=True)
     run_deck("ripple.sp", folder, [])
 
-    # Compare the ripple at 100 kHz
+    # Compare the ripple at 100 kHz over the same periods of the tone
     model_ripple = tone_amplitude(os.path.join(folder, "model_vout.txt"), 1)
     model_tone = tone_amplitude(os.path.join(folder, "model_vout.txt"), 2)
-    transistor_ripple = tone_amplitude(os.path.join(folder, "transistor_vout.txt"), 1)
-    transistor_tone = tone_amplitude(os.path.join(folder, "transistor_vout.txt"), 3)
+    transistor_ripple = tone_amplitude(os.path.join(folder, "transistor_vout.txt"), 1, SETTLED)
+    transistor_tone = tone_amplitude(os.path.join(folder, "transistor_vout.txt"), 3, SETTLED)
     print(f"model_tone_mv = {model_tone * 1e3:.4f}")
     print(f"transistor_tone_mv = {transistor_tone * 1e3:.4f}")
     print(f"model_ripple_mv = {model_ripple * 1e3:.4f}")

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
 
 CONFIG = "signoff/swaldo.toml"
-SOURCES = ["benches", "cells", "layout", "logic", "signoff", "doc/plots", "Makefile"]
+SOURCES = ["benches", "cells", "layout", "logic", "model", "signoff", "doc/plots", "Makefile"]
 SCRIPT = "doc/plots/curves.py"
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 LOADS = {"5m": "5 mA", "50u": "50 uA"}
@@ -219,7 +219,34 @@ def draw_loadstep(head, reuse):
     finish(plt, figure, "doc/loadstep.png", head, "loadstep", corners, ", load current drawn from the PWL of the run's deck")
 
 
-CURVES = {"psrr": draw_psrr, "loop": draw_loop, "powerup": draw_powerup, "loadstep": draw_loadstep}
+def draw_model(head, reuse):
+    corners = ["tt", "ss_hot"]
+    plt, figure, (axis,) = new_figure(1)
+    for corner in corners:
+        folder = simulate("model", corner, head, reuse=reuse)
+        printed = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "command.log").read_text(), re.MULTILINE))
+
+        # Model from 20 us on, transistors from 0, each from the tone's start
+        model_time, model_vout, _ = read_columns(folder / "model_vout.txt")
+        transistor_time, transistor_vout, _, _ = read_columns(folder / "transistor_vout.txt")
+        model_time = model_time - 20e-6
+        kept = transistor_time >= 10e-6
+        transistor_time, transistor_vout = transistor_time[kept], transistor_vout[kept]
+        axis.plot(transistor_time * 1e6, (transistor_vout - transistor_vout.mean()) * 1e3, color=COLOURS[corner],
+                  label=f"{corner}, transistors: {printed['transistor_ripple_mv']} mV")
+        axis.plot(model_time * 1e6, (model_vout - model_vout.mean()) * 1e3, "--", color=COLOURS[corner],
+                  label=f"{corner}, model: {printed['model_ripple_mv']} mV, {printed['ripple_error_db']} dB apart")
+    axis.set_xlim(10, 40)
+    axis.set_xlabel("Time from the tone's start (us)")
+    axis.set_ylabel("vout ripple (mV)")
+    axis.set_title("Output ripple for a 20 mV, 100 kHz supply tone at 5 mA")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, loc="upper right")
+    finish(plt, figure, "doc/model_ripple.png", head, "model", corners, ", amplitudes of the 100 kHz component")
+
+
+CURVES = {"psrr": draw_psrr, "loop": draw_loop, "powerup": draw_powerup, "loadstep": draw_loadstep,
+          "model": draw_model}
 
 
 def main():
