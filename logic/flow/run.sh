@@ -25,11 +25,16 @@ for file in "$FLOW_HOME/Makefile" "$slow_lib" "$fast_lib" "$typical_lib"; do
 done
 
 # Start from the RTL
-rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/make" "$work/timing"
-mkdir -p "$work/make" "$work/timing"
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/make" "$work/timing" \
+    "$work/tmp" "$work/runtime"
+mkdir -p "$work/make" "$work/timing" "$work/tmp"
+mkdir -m 700 "$work/runtime"
 results="$work/results/sky130hd/swaldo_ctrl/base"
 reports="$work/reports/sky130hd/swaldo_ctrl/base"
 started=$SECONDS
+
+# Keep the tools' scratch files in the work folder
+export TMPDIR="$work/tmp" XDG_RUNTIME_DIR="$work/runtime"
 
 # Run one stage of the stock flow
 stage() {
