@@ -101,3 +101,8 @@ $(COSIM_LIB): $(LOGIC_SOURCES)
 
 clean-logic:
 	rm -rf build/logic
+
+# Run the controller through the OpenROAD flow and print its figures
+.PHONY: flow
+flow:
+	logic/flow/run.sh build/flow
