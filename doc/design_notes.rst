@@ -94,3 +94,14 @@ A larger comparator pair decides with a systematic offset
 
 The ota bench spent minutes in gmin stepping
    After the DAC reference loop went into the bias block, every point of the ota bench's DC sweeps needed dynamic gmin stepping, and one corner took 5 to 6 minutes. The sweeps now step 0.5 mV, which takes about a minute a corner, and the crossings are interpolated between points as before.
+
+The model and the controller
+----------------------------
+
+The figures in this section come from ``signoff sim`` of the model bench on scratch configurations while designing, except where a note names a commit.
+
+The model's block runs took over 11 minutes
+   The first block deck held the pass device, the Miller network and two copies of the error amplifier with their bias, and found the gate for each load with a DC sweep. Every point of that sweep solved the bias copies too, each with dynamic gmin stepping, and one corner had not finished after 11 minutes. The pass device and the error amplifier are now two decks. The sweeps run on the pass device alone, the error amplifier's deck is held at the gates that they found and takes only operating points and AC points, and its offset is the output current at zero input over gm1 in place of a sweep. Both decks take 23 s at tt.
+
+Block parameters read empty after the next analysis
+   ngspice keeps each ``let`` vector in the plot of the analysis that was current, and a later analysis makes a new plot, so figures printed at the end of the deck came out empty and the light-load gate was never applied (Rz read 187 Ohm at 50 uA in place of 9.4 kOhm). Each figure is now printed straight after its analysis, and a gate found by a sweep is kept in a ``set`` variable before the next one.

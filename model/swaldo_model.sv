@@ -2,9 +2,9 @@
 
 `timescale 1ns / 1ps
 
-// The default parameters are those of the block runs at tt of the model
-// bench (signoff sim signoff/swaldo.toml model --corner tt, drawn blocks
-// extracted). The bench itself passes each corner's own values.
+// The default parameters are the block runs of the model bench at tt, drawn
+// blocks extracted, as doc/plots/curves.py ran it at commit cfcd1b1. The
+// bench itself passes each corner's own values.
 module swaldo_model #(
     // Error amplifier, with its output held at the gate for 50 uA and 5 mA
     parameter real GM1        = 467.3e-6,  // S

@@ -1,0 +1,187 @@
+swaldo datasheet
+================
+
+swaldo is a capless low-dropout regulator for the VCO and PLL supply of a 2.4 GHz radio, on SKY130. It holds 1.30 V from a 1.62 to 1.98 V rail for loads from 50 uA to 5 mA with 200 pF of on-chip MIM capacitance at its output, so it needs no pin or external capacitor. A five-transistor error amplifier drives a PMOS pass device, and the loop is Miller-compensated through a MOS nulling resistor that is biased from a replica of the pass current, so that its zero follows the output pole over the whole load range. At every rise of ``en``, and whenever the rail comes up with ``en`` high, a successive-approximation controller trims the error amplifier's offset with a 6-bit current DAC before the loop closes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 56
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - vin
+     - supply
+     - 1.62 to 1.98 V
+     - input rail, also the controller's supply
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vout
+     - output
+     - 1.30 V
+     - 50 uA to 5 mA
+   * - vref
+     - input
+     - 1.20 V
+     - reference; with the rail up it feeds gates and an n-well only, with the rail down it draws under 1 uA
+   * - clk
+     - input
+     - 2 MHz, vin levels
+     - calibration clock
+   * - en
+     - input
+     - vin levels
+     - high enables; each rise calibrates
+   * - ready
+     - output
+     - vin levels
+     - calibrated and regulating
+   * - trim[5:0]
+     - output
+     - vin levels
+     - calibrated code, for test
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Notes
+   * - Input rail vin
+     - 1.62 to 1.98 V
+     - shared with digital logic
+   * - Junction temperature
+     - -40 to 85 C
+     -
+   * - Load current
+     - 50 uA to 5 mA
+     - see below for lighter loads
+   * - Reference vref
+     - 1.20 V
+     - may rise after ``en``
+   * - Clock clk
+     - 2 MHz
+     - may stop once ``ready`` is high
+
+The corners of every figure below are tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high); ss_hot (ss, 1.62 V, 85 C, high); and ff_hot (ff, 1.98 V, 85 C, low).
+
+Operation
+---------
+
+While ``en`` is low, or while the bias, the rail (above about 1.52 V rising, 1.45 V falling) or the reference (above 22/43 of vin) is not up, the controller is held in reset, the pass device is held off and ``vout`` falls to 0 V. Once all three are up, the controller counts four clocks, then tests one trim bit every two clocks from the MSB down. For each bit the error amplifier's inputs are shorted to ``vref``, its output is equalised to its mirror's diode node, released, and compared with it by a StrongARM latch half a clock later. After the LSB, ``cal`` falls, the loop closes, ``ready`` rises and the controller stops its own clock. A fall of ``en`` or of the internal ``bias_ok`` starts a new calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Power-up step
+     - Time
+   * - Bias start after ``en`` (row bias_startup)
+     - up to 2 us
+   * - Reset release and settling
+     - 6 clocks, 3 us
+   * - Six bits, two clocks each
+     - 6 us
+   * - Loop closes and ``vout`` settles within 1%
+     - 1 to 2 us
+
+.. image:: powerup.png
+
+Figures
+-------
+
+Every row of the specification and every row that the project adds is listed here with its worst value over the four corners. The tags say what was simulated:
+
+- extracted: the whole regulator or block with the three drawn blocks (error amplifier, Miller network and trim DAC) simulated from their extracted layouts, capacitance only, and every other block from its schematic with estimated wire loads;
+- schematic: a block that is not drawn, from its schematic;
+- model: the real-number SystemVerilog model, with parameters from block runs at the same corner;
+- RTL: the controller's SystemVerilog in Icarus;
+- routed layout: the controller after the OpenROAD flow on sky130_fd_sc_hd.
+
+.. figures table begins
+
+.. figures table ends
+
+Rows marked open are listed with their figures in ``signoff/pending``, and the attempts at each are described in ``doc/design_notes.rst``. Stretch rows gate nothing.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. image:: psrr.png
+
+Rejection is lowest at ss_hot and 5 mA. Above about 1 MHz the loop gain is gone and the ripple reaches ``vout`` through the pass device's gate capacitance, so between 5 and 10 MHz at 5 mA the rejection dips slightly below 0 dB at every corner plotted (-1.4 dB at tt), which means the rail's ripple there is passed through, slightly amplified.
+
+Loop gain
+~~~~~~~~~
+
+.. image:: loop.png
+
+Load step
+~~~~~~~~~
+
+.. image:: loadstep.png
+
+Accuracy over mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: accuracy_100.png
+
+The histogram holds 100 mismatch samples of the accuracy bench at ss_cold and ff_hot, trimmed and at the mid-scale code, from ``make accuracy-100`` (``doc/accuracy_100.rst`` names its run). The error amplifier's offset is small enough that the trim changes little. Most of the error at ff_hot and 50 uA is the error amplifier's systematic offset where its gain is lowest.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: model_ripple.png
+
+The model in ``model/swaldo_model.sv`` is for your system simulations. It takes ``vin``, ``vref`` and the load current as real values and ``en`` and ``clk`` as logic, and runs the controller's own RTL. Its error amplifier is gm1 with its output conductance, input offset and trim step; the pass device follows a law whose gm and gds match the transistors at 50 uA and 5 mA; Rz follows the pass current; and it steps the gate, the Miller capacitor and the output with a fixed 50 ps step. The model bench (``benches/model.py``) takes every parameter from block simulations at the corner being run, then compares the model's 100 kHz ripple with the transistors'. The model's comparator has no offset of its own, so its calibrated code can differ from the transistors' by a few steps (36 against 31 at tt).
+
+Layout
+~~~~~~
+
+.. image:: layout_swaldo_ota.png
+.. image:: layout_swaldo_comp.png
+.. image:: layout_swaldo_dac.png
+
+Outside the specified range
+---------------------------
+
+Below 50 uA of load the loop stays stable but with less margin at ss_cold. Phase margin at 0 and 10 uA, from ``doc/plots/out_of_range.py`` at commit 31cf10a (loop deck of ``doc/plots/loop_light.sp``, drawn blocks extracted, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - 0 uA
+     - 10 uA
+   * - tt
+     - 52.4 deg at 2.00 MHz
+     - 55.0 deg at 2.12 MHz
+   * - ss_cold
+     - 44.6 deg at 2.13 MHz
+     - 49.2 deg at 2.30 MHz
+   * - ss_hot
+     - 56.8 deg at 1.44 MHz
+     - 57.8 deg at 1.56 MHz
+   * - ff_hot
+     - 81.1 deg at 0.68 MHz
+     - 76.8 deg at 0.95 MHz
+
+At ff_hot and light load the output also rises, to 1.3255 V with no load and 1.3195 V at 10 uA with the mid-scale code, because the gate then sits close to vin, where the error amplifier's gain is 28 to 31 dB.
+
+Noise is not part of the specification and is not checked. ngspice has no periodic noise analysis, so the figure is an estimate from ``.noise`` of the regulating loop alone, at tt with the trim at mid-scale and the calibration's clocked parts left out (``benches/noise.sp``, run by ``doc/plots/out_of_range.py`` at commit 31cf10a, the reference's source resistance made noiseless): 21.2 uV rms from 10 Hz to 1 MHz at 5 mA and 21.6 uV rms at 50 uA, and 21.6 nV/sqrt(Hz) at 100 kHz at both loads.
+
+The controller
+--------------
+
+The controller is synthesised from ``logic/swaldo_ctrl.sv`` on sky130_fd_sc_hd and placed and routed by the OpenROAD flow (``logic/flow/run.sh``, rows flow_setup_slack, flow_hold_slack and flow_route above). In the benches it runs with the transistors through d_cosim and Verilator, from the same RTL. Its leakage at the typical corner, from the flow's power report, is FLOW_LEAKAGE, which the ground-current figure leaves out because d_cosim draws no supply current.
