@@ -105,3 +105,6 @@ The model's block runs took over 11 minutes
 
 Block parameters read empty after the next analysis
    ngspice keeps each ``let`` vector in the plot of the analysis that was current, and a later analysis makes a new plot, so figures printed at the end of the deck came out empty and the light-load gate was never applied (Rz read 187 Ohm at 50 uA in place of 9.4 kOhm). Each figure is now printed straight after its analysis, and a gate found by a sweep is kept in a ``set`` variable before the next one.
+
+Reset held from time zero left the controller unknown until its first clock
+   The controller clears its synchroniser on a falling edge of ``en & bias_ok``. In Icarus, an input that starts at 0 makes no edge, so every output stayed unknown until the first rising clock, when the gated clock's change from 0 to unknown happened to clear it. The reset test now drives ``en`` and ``bias_ok`` low from unknown at 1 ns, as a pin does once its driver comes up, and checks every output at 100 ns, before the first clock edge (``unknown_outputs = 0``, ``python3 benches/logic.py``). Verilator starts every flop at 0, so the d_cosim benches begin in reset either way.

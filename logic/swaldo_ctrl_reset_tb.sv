@@ -16,7 +16,7 @@ module swaldo_ctrl_reset_tb;
     always #250 clk = ~clk;
 
     // Controller held first by en
-    logic       en_a = 1'b0;
+    logic       en_a;
     logic       bias_ok_a = 1'b1;
     logic       cmp_a = 1'b0;
     logic       cal_a, eq_a, strobe_a, ready_a;
@@ -37,7 +37,7 @@ module swaldo_ctrl_reset_tb;
 
     // Controller held first by bias_ok
     logic       en_b = 1'b1;
-    logic       bias_ok_b = 1'b0;
+    logic       bias_ok_b;
     logic       cmp_b = 1'b0;
     logic       cal_b, eq_b, strobe_b, ready_b;
     logic [5:0] trim_b;
@@ -98,7 +98,16 @@ module swaldo_ctrl_reset_tb;
     endtask
 
     initial begin
-        // Hold each controller in reset from power-up
+        // Drive the holding inputs low from unknown, as at power-up, and
+        // check before the first clock edge that the reset acts at once
+        #1;
+        en_a = 1'b0;
+        bias_ok_b = 1'b0;
+        #99;
+        check("by_enable", "reset before the first clock edge", $isunknown(outputs_a), outputs_a);
+        check("by_bias", "reset before the first clock edge", $isunknown(outputs_b), outputs_b);
+
+        // Hold each controller in reset
         repeat (HOLD_CLOCKS) align();
         $display("logic_reset: releasing en of by_enable and bias_ok of by_bias at %0.3f us", $realtime / 1000.0);
         en_a = 1'b1;
