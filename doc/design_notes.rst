@@ -108,3 +108,6 @@ Block parameters read empty after the next analysis
 
 Reset held from time zero left the controller unknown until its first clock
    The controller clears its synchroniser on a falling edge of ``en & bias_ok``. In Icarus, an input that starts at 0 makes no edge, so every output stayed unknown until the first rising clock, when the gated clock's change from 0 to unknown happened to clear it. The reset test now drives ``en`` and ``bias_ok`` low from unknown at 1 ns, as a pin does once its driver comes up, and checks every output at 100 ns, before the first clock edge (``unknown_outputs = 0``, ``python3 benches/logic.py``). Verilator starts every flop at 0, so the d_cosim benches begin in reset either way.
+
+The controller's synthesis hung in CI
+   In the first CI run of the flow bench, yosys waited for ABC for 30 minutes at 0% CPU, and the bench timed out. The flow script had pointed TMPDIR at its work folder, 46 characters deep under ``build/signoff``. ABC echoes the command that sources its script from that folder, and with no terminal (CI runs with an empty environment, so TERM is unset) it breaks an echo longer than about 60 columns, so yosys never saw the line that it waits for. A synthesis with TERM unset and that TMPDIR hung every time, and with the system's /tmp it finished in 6 s. The synthesis step now runs with TMPDIR at /tmp, and the other steps keep their scratch files in the work folder.

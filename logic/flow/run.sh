@@ -38,9 +38,14 @@ export TMPDIR="$work/tmp" XDG_RUNTIME_DIR="$work/runtime"
 
 # Run one stage of the stock flow
 stage() {
-    local target=$1 words=$2
+    local target=$1 words=$2 scratch=$TMPDIR
     echo "flow: $words"
-    if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" \
+
+    # Give yosys the system's short TMPDIR. ABC echoes the path of its script,
+    # and without a terminal it breaks an echo longer than about 60 columns,
+    # which hides the line that yosys waits for, so a long path hangs it.
+    [[ $target == synth ]] && scratch=/tmp
+    if ! (cd "$work" && TMPDIR="$scratch" make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" \
             WORK_HOME="$work" NUM_CORES=2 "$target") > "$work/make/$target.log" 2>&1; then
         tail -n 20 "$work/make/$target.log" >&2
         fail "$target failed, see $work/make/$target.log"
