@@ -24,6 +24,18 @@ vdiff inps vref dc 0 ac 1
 rfb inps inp 3.07k
 vhold out 0 {vgate}
 
+* Guess the bias nodes near tt until the first operating point replaces them
+.param guess_pbias={vdd-0.61} guess_nbias=0.64 guess_vg={vdd-0.69} guess_rv={vref}
+.param guess_vdm={vdd-0.53} guess_vtail=0.51 guess_tail=0.51 guess_mirror={vdd-0.52}
+.param guess_cmpo=0.52 guess_vgood={vdd} guess_rtail=0.32 guess_rmirror={vdd-0.52}
+.param guess_cmpr=0.32 guess_refgood={vdd} guess_okb=0 guess_flow={vdd}
+.nodeset v(xbias.pbias)={guess_pbias} v(xbias.nbias)={guess_nbias} v(xbias.vg)={guess_vg}
++ v(xbias.rv)={guess_rv} v(xbias.vdm)={guess_vdm} v(xbias.vtail)={guess_vtail}
++ v(xbias.tail)={guess_tail} v(xbias.mirror)={guess_mirror} v(xbias.cmpo)={guess_cmpo}
++ v(xbias.vgood)={guess_vgood} v(xbias.rtail)={guess_rtail} v(xbias.rmirror)={guess_rmirror}
++ v(xbias.cmpr)={guess_cmpr} v(xbias.refgood)={guess_refgood} v(xbias.okb)={guess_okb}
++ v(xbias.flow)={guess_flow}
+
 .control
 set num_threads=1
 
@@ -44,6 +56,16 @@ op
 let balance_v = v(diode)
 set balance = "$&balance_v"
 alterparam vgate = $balance
+
+* Seed the later analyses with this bias point
+* In ngspice's HSPICE mode every DC sweep point starts cold, and from a cold start the bias
+* loops need gmin stepping, up to 2 s a point at ff, 1.98 V, -40 C. Nodesets taken from this
+* operating point let each point converge directly.
+foreach node pbias nbias vg rv vdm vtail tail mirror cmpo vgood rtail rmirror cmpr refgood okb flow
+  let guess = v(xbias.$node)
+  set guess_v = "$&guess"
+  alterparam guess_$node = $guess_v
+end
 reset
 op
 let vtail = v(xota.tail)
