@@ -92,8 +92,8 @@ While ``en`` is low, or while the bias, the rail (above about 1.52 V rising, 1.4
      - 6 clocks, 3 us
    * - Six bits, two clocks each
      - 6 us
-   * - Loop closes and ``vout`` settles within 1%
-     - 1 to 2 us
+   * - From ``en`` to ``vout`` within 1% of its final value (row startup)
+     - STARTUP_WORST
 
 .. image:: powerup.png
 
@@ -184,4 +184,4 @@ Noise is not part of the specification and is not checked. ngspice has no period
 The controller
 --------------
 
-The controller is synthesised from ``logic/swaldo_ctrl.sv`` on sky130_fd_sc_hd and placed and routed by the OpenROAD flow (``logic/flow/run.sh``, rows flow_setup_slack, flow_hold_slack and flow_route above). In the benches it runs with the transistors through d_cosim and Verilator, from the same RTL. Its leakage at the typical corner, from the flow's power report, is FLOW_LEAKAGE, which the ground-current figure leaves out because d_cosim draws no supply current.
+The controller is synthesised from ``logic/swaldo_ctrl.sv`` on sky130_fd_sc_hd and placed and routed by the OpenROAD flow (``logic/flow/run.sh``, rows flow_setup_slack, flow_hold_slack and flow_route above). In the benches it runs with the transistors through d_cosim and Verilator, from the same RTL. Its leakage at the typical corner, from the flow's power report, is FLOW_LEAKAGE, which the ground-current figure leaves out because d_cosim draws no supply current; it is negligible beside the 106 uA of the analog blocks.

@@ -93,7 +93,7 @@ A larger comparator pair decides with a systematic offset
    The StrongARM pair went from 0.42/0.15 um to 2/0.5 um, with its clock-driven dummies scaled to match. Its offset is 12 mV rms over 20 mismatch samples of the ``strongarm`` bench at tt. Moved by 3 sigma (36 mV) either way, it shifts the calibrated output by one trim step, 0.41 to 0.42 mV, at tt, ss_cold and ss_hot, but by two steps, 0.85 mV, at ff_hot (trim bench), against the 0.5 mV of row trim_comparator. A 4/0.5 um pair brought ff_hot to 0.42 mV for an assumed 25.5 mV of 3 sigma, but 20 samples then gave 9.6 mV rms, not the 8.5 mV that the area alone predicts, so the pair is no longer the only contributor, and its mean offset grew to 13 mV. The 2/0.5 um pair stays, and the row stays open at ff_hot. The larger pair also kicks the high-impedance input harder and leaves an offset as drawn of -4.5 to -12.4 mV, so the ``strongarm`` bench's -2 mV decisions now come out wrong at every corner. Behind the OTA's gain that offset is 0.05 to 0.14 mV at the OTA input, and it is on the pending list.
 
 The ota bench spent minutes in gmin stepping
-   After the DAC reference loop went into the bias block, every point of the ota bench's DC sweeps needed dynamic gmin stepping, and one corner took 5 to 6 minutes. The sweeps now step 0.5 mV, which takes about a minute a corner, and the crossings are interpolated between points as before.
+   After the DAC reference loop went into the bias block, every point of the ota bench's DC sweeps needed dynamic gmin stepping, and one corner took 5 to 6 minutes. With signoff's ``ngbehavior=hsa`` ngspice solves each point of a DC sweep as a new operating point, and the bias block does not converge from scratch, its supply-good chain as much as the DAC reference loop (each failed alone with the rest of the block replaced by ideal sources). At ff, 1.98 V and -40 C the bench had not finished after 30 minutes. The bench now copies 16 of the bias block's node voltages from its first operating point into ``.nodeset`` values, which hold only for the first iterations of each point, so every point converges to its own solution. The printed figures at the four corners are unchanged to every digit, a run takes about 40 s in place of 91 to 178 s, and the crossing point finished in 42 s with fb_pole 40.7 MHz, mirror_pole 29.4 MHz and ota_gain 24.5 dB (``signoff sim runs/crossings.toml ota --corner ff_hot --at vdd=1.98 --at temp=-40 --samples 0`` at commit 416cc99).
 
 The model and the controller
 ----------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. Rows marked *pending* name the item of ``signoff/pending`` that holds them open. Figures in the table come from the CI run of commit 13b9b4b that the README's results table names. Figures in the block-run section come from ``make blocks`` at commit 41f332b.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through by hand, with its fix and the test or run that now covers it. Rows marked *pending* name the item of ``signoff/pending`` that holds them open. Figures in the first table come from the CI run of commit 13b9b4b, when they were first recorded. Figures in the block-run section come from ``make blocks`` at commit 41f332b.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - With N = 500 the replica chain's devices are under 1 um\ :sup:`2` and Rz moves by half at 1 sigma of mismatch.
      - Eats the Rz window
      - N = 60 here, with every chain device at 14 um\ :sup:`2`.
-     - loop bench over 10 mismatch samples, *pending* (loop-mismatch)
+     - loop bench over 10 mismatch samples (row phase_margin_mismatch)
    * - 6
      - At ss_cold and 5 mA the unity-gain frequency falls, leaving under 1 dB of rejection margin at 100 kHz.
      - Eats the psrr_100k margin
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Once the OTA is drawn, a planted fault in its schematic changes nothing, because the extracted netlist is simulated.
      - Breaks the faults check
      - The model-moving fault goes into the bias block, which is never drawn.
-     - faults check, *pending* (fault-bias-quarter-ratio)
+     - faults check: fault-bias-quarter-ratio fails psrr_100k, and its second entry fails the model's row model_psrr_100k
 
 Cases from a second review
 --------------------------
@@ -192,10 +192,15 @@ The first cut was reviewed once it met every transistor row at three corners. It
    * - M3
      - The benches had not run where the corners cross.
      - Hides a corner-crossing miss
-     - ``make crossings``: the regulator's benches and the block benches at ss and ff at both ends of supply and temperature, and tt with both passives high and both low. The misses beyond the rows already open are ground current at tt with passives low (126.8 uA) and the ota bench, which did not finish at ff, 1.98 V, -40 C. Both are on the pending list.
+     - ``make crossings``: the regulator's benches and the block benches at ss and ff at both ends of supply and temperature, and tt with both passives high and both low. The miss beyond the rows already open is ground current at tt with passives low (126.8 uA), which is on the pending list. The ota bench did not finish at ff, 1.98 V, -40 C in that record; with its sweeps seeded by nodesets it finished there in 42 s at commit 416cc99 (design notes).
      - doc/crossings.rst (run at commit 19acaeb)
    * - F1
      - Two circuit faults were not planted yet.
      - Leaves the benches unproven
      - Mz biased from a fixed current (tests/faults/fault-mz-fixed-bias.patch) and the OTA tail's bias mirror at a quarter of its ratio (tests/faults/fault-bias-quarter-ratio.patch).
      - faults check of the run of record (phase_margin and psrr_100k)
+   * - F2
+     - The model and the controller's fault were not planted yet.
+     - Leaves the model and the controller's bench unproven
+     - The bias fault's second entry judges the model's own rejection at 100 kHz (row model_psrr_100k), and a controller that keeps a trial bit after a high ``cmp`` (tests/faults/fault-ctrl-keeps-bit.patch) must fail logic_bench.
+     - faults check of the run of record (model_psrr_100k and logic_bench)
