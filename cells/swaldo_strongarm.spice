@@ -8,10 +8,23 @@ xinp p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xinn q inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Kickback compensation
-* Each input also drives a copy of its pair device with drain and source on clk. As clk rises, the copy gives
-* back about the charge that the pair takes from the input, so the step on the high-impedance inp stays small.
-xkinp clk inp clk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the pair device
-xkinn clk inn clk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the pair device
+* Each input drives two devices with drain and source tied, one on clk and one on done. The short one on clk
+* lifts the input as clk rises, ahead of the pair pulling it down, and its size balances the two over the
+* decision, so the high-impedance inp and the slower inn come out even. A full 2/0.5 copy there left inp up to
+* 12 mV high at the decision. The one on done returns the rest of the pair's charge once the latch has decided,
+* so inp is not left 17 mV low for the next trial.
+xkinp clk inp clk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkinn clk inn clk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkdinp done inp done vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkdinn done inn done vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Decision flag, high once set or reset is high
+xdonep1 donemid set vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdonep2 doneb reset donemid vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdonen1 doneb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdonen2 doneb reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdoneip done doneb vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ 1 um long, off with the full supply across it while idle
+xdonein done doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Cross-coupled latch
 xnx x y p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,5 +69,7 @@ cwset set vss 2f
 cwreset reset vss 2f
 cwcmp cmp vss 5f
 cwcmpb cmpb vss 3f
+cwdoneb doneb vss 2f
+cwdone done vss 3f
 
 .ends swaldo_strongarm
