@@ -95,6 +95,9 @@ A larger comparator pair decides with a systematic offset
 The ota bench spent minutes in gmin stepping
    After the DAC reference loop went into the bias block, every point of the ota bench's DC sweeps needed dynamic gmin stepping, and one corner took 5 to 6 minutes. With signoff's ``ngbehavior=hsa`` ngspice solves each point of a DC sweep as a new operating point, and the bias block does not converge from scratch, its supply-good chain as much as the DAC reference loop (each failed alone with the rest of the block replaced by ideal sources). At ff, 1.98 V and -40 C the bench had not finished after 30 minutes. The bench now copies 16 of the bias block's node voltages from its first operating point into ``.nodeset`` values, which hold only for the first iterations of each point, so every point converges to its own solution. The printed figures at the four corners are unchanged to every digit, a run takes about 40 s in place of 91 to 178 s, and the crossing point finished in 42 s with fb_pole 40.7 MHz, mirror_pole 29.4 MHz and ota_gain 24.5 dB (``signoff sim runs/crossings.toml ota --corner ff_hot --at vdd=1.98 --at temp=-40 --samples 0`` at commit 416cc99).
 
+The comparator's kickback copies acted too early
+   The full 2/0.5 um copies on clk returned their channel charge before the pair drew its own, so the 0.2 pF ``out`` node was still 3 to 10 mV above ``diode`` when the latch resolved, and every -2 mV decision of the ``strongarm`` bench went wrong. Halving the copies still failed at ss_cold and 1.45 V, a tail precharged to vin balanced the charge but left the offset at -3 to -11.6 mV, and copies switched from the tail failed at every corner and drew 1.16 uA at ff_hot. The copies are now 2/0.18 um, and a 0.42/1.5 um pair on a flag that rises once the latch has decided returns the rest of the charge. That puts the switching point at -0.3 to +1.3 mV at every corner, with every ±2 mV decision right and a decision time of 1.33 ns at ss_cold (``signoff sim signoff/swaldo.toml strongarm`` on a scratch copy of commit 4492430 with the new cell), and the spread over 20 mismatch samples at tt fell from 12.3 to 10.5 mV rms at 1.0 V. With the nominal point moved by 6 to 12 mV, the trim bench's 3-sigma case at ss_cold now moves the code by two steps in place of one (trim_comparator 0.43 to 0.85 mV there), as it already did at ff_hot.
+
 The model and the controller
 ----------------------------
 
