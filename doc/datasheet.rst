@@ -93,7 +93,7 @@ While ``en`` is low, or while the bias, the rail (above about 1.52 V rising, 1.4
    * - Six bits, two clocks each
      - 6 us
    * - From ``en`` to ``vout`` within 1% of its final value (row startup)
-     - STARTUP_WORST
+     - 11.5 us worst, at ss_cold
 
 .. image:: powerup.png
 
@@ -109,17 +109,272 @@ Every row of the specification and every row that the project adds is listed her
 - routed layout: the controller after the OpenROAD flow on sky130_fd_sc_hd.
 
 .. figures table begins
+.. Written by doc/datasheet_table.py from the report of .ci/run at commit bf1f6ca, signoff run signoff/swaldo.toml; edit the generator, not the table.
+
+All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.toml``. "Where" is the corner, and the mismatch sample where the row has samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 12 12 16 10 12
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Tag
+     - Status
+   * - function_tt
+     - Output error after power-up calibration, typical corner
+     - ≤ 12 mV
+     - 2.353 mV
+     - tt
+     - extracted
+     - met
+   * - function
+     - Output error after power-up calibration, every corner
+     - ≤ 12 mV
+     - 10.28 mV
+     - ff_hot
+     - extracted
+     - met
+   * - startup
+     - Calibrated and within 1% of final value after enable
+     - ≤ 20 us
+     - 11.45 us
+     - ss_cold
+     - extracted
+     - met
+   * - phase_margin
+     - Loop phase margin, 50 uA to 5 mA, extracted core
+     - ≥ 45 deg
+     - 59.69 deg
+     - tt
+     - extracted
+     - met
+   * - phase_margin_55
+     - Loop phase margin, 50 uA to 5 mA, extracted core
+     - ≥ 55 deg
+     - 59.69 deg
+     - tt
+     - extracted
+     - met (stretch)
+   * - psrr_dc
+     - Supply rejection at DC, 5 mA
+     - ≥ 50 dB
+     - 50.05 dB
+     - ss_hot
+     - extracted
+     - met
+   * - psrr_100k
+     - Supply rejection at 100 kHz, 5 mA
+     - ≥ 26 dB
+     - 26.62 dB
+     - ss_hot
+     - extracted
+     - met
+   * - psrr_1m
+     - Supply rejection at 1 MHz, 5 mA
+     - ≥ 20 dB
+     - 7.096 dB
+     - ss_hot
+     - extracted
+     - not met (stretch)
+   * - accuracy
+     - Output error after calibration, full line and load range, mismatch
+     - ≤ 12 mV
+     - 11.37 mV
+     - ff_hot, sample 5
+     - extracted
+     - met
+   * - accuracy_untrimmed
+     - Output error with the trim at mid-scale, printed beside row accuracy
+     - ≤ 12 mV
+     - 11.29 mV
+     - ff_hot, sample 2
+     - extracted
+     - met (stretch)
+   * - undershoot
+     - Undershoot for a 0.1 to 5 mA step with a 200 ns edge
+     - ≤ 200 mV
+     - 176.7 mV
+     - ss_hot
+     - extracted
+     - met
+   * - ground_current
+     - Ground current at 50 uA load, load excluded
+     - ≤ 120 uA
+     - 106.4 uA
+     - tt
+     - extracted
+     - met
+   * - bias_startup
+     - Bias within 10% of final value after the supply or enable rises
+     - ≤ 2 us
+     - 1.365 us
+     - ss_cold
+     - schematic
+     - met
+   * - model_agreement
+     - Model against transistors, output ripple for a 100 kHz supply tone
+     - ≤ 3 dB
+     - 0.708 dB
+     - ff_hot
+     - model against extracted
+     - met
+   * - logic_bench
+     - Controller self-checking bench, failures
+     - ≤ 0
+     - 0
+     - one run, no analog corner
+     - RTL
+     - met
+   * - logic_reset
+     - Controller outputs unknown after reset, Icarus
+     - ≤ 0
+     - 0
+     - one run, no analog corner
+     - RTL
+     - met
+   * - flow_setup_slack
+     - Controller setup slack, slow and fast corners, 5% derate
+     - ≥ 0 ns
+     - 9.735 ns
+     - one run, no analog corner
+     - routed layout
+     - met
+   * - flow_hold_slack
+     - Controller hold slack, slow and fast corners, 5% derate
+     - ≥ 0 ns
+     - 0.0748 ns
+     - one run, no analog corner
+     - routed layout
+     - met
+   * - flow_route
+     - Controller routing violations
+     - ≤ 0
+     - 0
+     - one run, no analog corner
+     - routed layout
+     - met
+   * - trim_skew
+     - Calibrated output with the input pair skewed 5 mV either way, against the part as drawn
+     - ≤ 1.5 mV
+     - 0.1062 mV
+     - ss_cold
+     - extracted
+     - met
+   * - trim_step
+     - Trim step at the OTA input
+     - ≤ 0.5 mV
+     - 0.3846 mV
+     - tt
+     - extracted
+     - met
+   * - trim_range
+     - Trim range at the OTA input, either way
+     - ≥ 8 mV
+     - 12.12 mV
+     - tt
+     - extracted
+     - met
+   * - s1_pole
+     - Pole of S1 with the OTA output node over the gate range
+     - ≥ 50 MHz
+     - 162.8 MHz
+     - ss_cold
+     - schematic
+     - met
+   * - dac_monotonic
+     - Trim DAC monotonic over all 64 codes
+     - ≥ 1
+     - 1
+     - tt
+     - extracted
+     - met
+   * - trim_comparator
+     - Calibrated output with the comparator's input device 3 sigma off either way, against the comparator as drawn
+     - ≤ 0.5 mV
+     - 0.8497 mV
+     - ss_cold
+     - extracted
+     - open
+   * - trim_late_reference
+     - Calibrated output with the reference rising after en, against the reference on time
+     - ≤ 1.5 mV
+     - 1e-07 mV
+     - tt
+     - extracted
+     - met
+   * - trim_drift
+     - Output shift when the code found at one end of the temperature range is used at the other
+     - ≤ 1.5 mV
+     - 0 mV
+     - tt
+     - extracted
+     - met
+   * - vref_unpowered
+     - Current drawn from the reference while the rail is below 0.4 V
+     - ≤ 1 uA
+     - 0.7213 uA
+     - ff_hot
+     - extracted
+     - met
+   * - ota_gain
+     - Error amplifier DC gain over the pass device's whole gate range
+     - ≥ 50 dB
+     - 16.3 dB
+     - ff_hot
+     - extracted
+     - open
+   * - mirror_pole
+     - Error amplifier mirror pole
+     - ≥ 40 MHz
+     - 21.98 MHz
+     - ss_hot
+     - extracted
+     - open
+   * - fb_pole
+     - Pole of the fb input with the divider's source resistance
+     - ≥ 40 MHz
+     - 40.87 MHz
+     - ss_cold
+     - extracted
+     - met
+   * - phase_margin_mismatch
+     - Phase margin from 50 uA to 5 mA over mismatch
+     - ≥ 45 deg
+     - 55.71 deg
+     - ss_cold, sample 6
+     - extracted
+     - met
+   * - rz_tracking
+     - Rz gm(Mp) within 30% of its aim of 9.4 from 50 uA to 5 mA, over mismatch
+     - ≤ 30 %
+     - 46.86 %
+     - ss_cold, sample 6
+     - extracted
+     - open
+   * - model_psrr_100k
+     - Supply rejection of the model at 100 kHz, 5 mA
+     - ≥ 26 dB
+     - 26.17 dB
+     - ss_hot
+     - model
+     - met
 
 .. figures table ends
 
 Rows marked open are listed with their figures in ``signoff/pending``, and the attempts at each are described in ``doc/design_notes.rst``. Stretch rows gate nothing.
+
+Each curve below names in its caption the script, commit and corners that drew it. The supply-rejection, loop, power-up and load-step curves and the figures outside the rated range were drawn at commit 31cf10a, before the comparator's kickback fix (commit dfe60bd). Between that commit's figures and the table above, the rated figures moved by at most 0.5 degrees of phase margin and 0.03 mV of accuracy.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
 .. image:: psrr.png
 
-Rejection is lowest at ss_hot and 5 mA. Above about 1 MHz the loop gain is gone and the ripple reaches ``vout`` through the pass device's gate capacitance, so between 5 and 10 MHz at 5 mA the rejection dips slightly below 0 dB at every corner plotted (-1.4 dB at tt), which means the rail's ripple there is passed through, slightly amplified.
+Rejection is lowest at ss_hot and 5 mA. Above about 1 MHz the loop gain is gone and the ripple reaches ``vout`` through the pass device's gate capacitance, so between 5 and 10 MHz at 5 mA the rejection dips slightly below 0 dB at every corner plotted (-1.4 dB at tt, curves at commit 31cf10a), which means the rail's ripple there is passed through, slightly amplified.
 
 Loop gain
 ~~~~~~~~~
@@ -136,14 +391,14 @@ Accuracy over mismatch
 
 .. image:: accuracy_100.png
 
-The histogram holds 100 mismatch samples of the accuracy bench at ss_cold and ff_hot, trimmed and at the mid-scale code, from ``make accuracy-100`` (``doc/accuracy_100.rst`` names its run). The error amplifier's offset is small enough that the trim changes little. Most of the error at ff_hot and 50 uA is the error amplifier's systematic offset where its gain is lowest.
+The histogram holds 100 mismatch samples of the accuracy bench at ss_cold and ff_hot, trimmed and at the mid-scale code, from ``make accuracy-100`` (``doc/accuracy_100.rst`` names its run, commit 584fb67, before the comparator's kickback fix). The error amplifier's offset is small enough that the trim changes little. Most of the error at ff_hot and 50 uA is the error amplifier's systematic offset where its gain is lowest.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: model_ripple.png
 
-The model in ``model/swaldo_model.sv`` is for your system simulations. It takes ``vin``, ``vref`` and the load current as real values and ``en`` and ``clk`` as logic, and runs the controller's own RTL. Its error amplifier is gm1 with its output conductance, input offset and trim step; the pass device follows a law whose gm and gds match the transistors at 50 uA and 5 mA; Rz follows the pass current; and it steps the gate, the Miller capacitor and the output with a fixed 50 ps step. The model bench (``benches/model.py``) takes every parameter from block simulations at the corner being run, then compares the model's 100 kHz ripple with the transistors'. The model's comparator has no offset of its own, so its calibrated code can differ from the transistors' by a few steps (36 against 31 at tt).
+The model in ``model/swaldo_model.sv`` is for your system simulations. It takes ``vin``, ``vref`` and the load current as real values and ``en`` and ``clk`` as logic, and runs the controller's own RTL. Its error amplifier is gm1 with its output conductance, input offset and trim step; the pass device follows a law whose gm and gds match the transistors at 50 uA and 5 mA; Rz follows the pass current; and it steps the gate, the Miller capacitor and the output with a fixed 50 ps step. The model bench (``benches/model.py``) takes every parameter from block simulations at the corner being run, then compares the model's 100 kHz ripple with the transistors'. The model's comparator has no offset of its own, so its calibrated code can differ from the transistors' by a few steps: 36 against 31 at tt in the run of the figures table.
 
 Layout
 ~~~~~~
@@ -155,7 +410,7 @@ Layout
 Outside the specified range
 ---------------------------
 
-Below 50 uA of load the loop stays stable but with less margin at ss_cold. Phase margin at 0 and 10 uA, from ``doc/plots/out_of_range.py`` at commit 31cf10a (loop deck of ``doc/plots/loop_light.sp``, drawn blocks extracted, no mismatch):
+Below 50 uA of load the loop stays stable, but with no load at ss_cold its phase margin falls to 44.6 degrees, under the 45 degrees that the specification asks from 50 uA. Phase margin at 0 and 10 uA, from ``doc/plots/out_of_range.py`` at commit 31cf10a (loop deck of ``doc/plots/loop_light.sp``, drawn blocks extracted, no mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -184,4 +439,4 @@ Noise is not part of the specification and is not checked. ngspice has no period
 The controller
 --------------
 
-The controller is synthesised from ``logic/swaldo_ctrl.sv`` on sky130_fd_sc_hd and placed and routed by the OpenROAD flow (``logic/flow/run.sh``, rows flow_setup_slack, flow_hold_slack and flow_route above). In the benches it runs with the transistors through d_cosim and Verilator, from the same RTL. Its leakage at the typical corner, from the flow's power report, is FLOW_LEAKAGE, which the ground-current figure leaves out because d_cosim draws no supply current; it is negligible beside the 106 uA of the analog blocks.
+The controller is synthesised from ``logic/swaldo_ctrl.sv`` on sky130_fd_sc_hd and placed and routed by the OpenROAD flow (``logic/flow/run.sh``, rows flow_setup_slack, flow_hold_slack and flow_route above). In the benches it runs with the transistors through d_cosim and Verilator, from the same RTL. Its leakage at the typical corner, from the flow's power report, is 0.63 nW (flow bench in the run of the figures table), which the ground-current figure leaves out because d_cosim draws no supply current; it is negligible beside the 106 uA of the analog blocks.

@@ -20,6 +20,7 @@ TAGS = {
     "dac": "extracted", "bias": "schematic", "calsw": "schematic", "model": "model",
     "logic": "RTL", "flow": "routed layout",
 }
+ROW_TAGS = {"model_agreement": "model against extracted"}
 TEXT = re.compile(r"^(?P<value>\S+) (?:(?P<unit>\S+) )?\((?P<limit>at (?:most|least) [^)]*)\) at (?P<where>[^;]+)")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>met|missed)[^:]*: (?P<text>.*)$")
 
@@ -75,6 +76,9 @@ def table(config, report, pending, run):
         worst = f"{value:.4g} {unit}".strip()
         limit = match.group("limit").replace("at most", "≤").replace("at least", "≥") + (f" {unit}" if unit else "")
         bench = row["figure"].split(".")[0]
+        where = match.group("where").replace(" sample ", ", sample ")
+        if bench in ("logic", "flow"):
+            where = "one run, no analog corner"
         if status == "pass":
             verdict = "met"
         elif name in pending:
@@ -88,8 +92,8 @@ def table(config, report, pending, run):
             f"     - {row.get('about', '')}",
             f"     - {limit}",
             f"     - {worst}",
-            f"     - {match.group('where').replace(' sample ', ', sample ')}",
-            f"     - {TAGS.get(bench, 'unknown')}",
+            f"     - {where}",
+            f"     - {ROW_TAGS.get(name, TAGS.get(bench, 'unknown'))}",
             f"     - {verdict}",
         ]
     return "\n".join(lines)

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the regulator, with its cause and the fix that is now in the netlists. A figure that describes a failing version comes from a run made while designing, with ``signoff sim`` on a scratch copy of the repository or on a scratch deck, neither of which is committed, so it cannot be reproduced from this tree. A figure that describes the present design comes from the CI run of commit 13b9b4b that the README names, or from ``make blocks`` at commit 41f332b where a note says so.
+Each note is a failure met while building the regulator, with its cause and the fix that is now in the netlists. A figure that describes a failing version comes from a run made while designing, with ``signoff sim`` on a scratch copy of the repository or on a scratch deck, neither of which is committed, so it cannot be reproduced from this tree. A figure that describes the design as it then stood names its run (the first notes' figures come from the CI run of commit 13b9b4b, or from ``make blocks`` at commit 41f332b where a note says so). The present design's figures are those of the CI run of commit bf1f6ca that the README and the datasheet name.
 
 Pass device and loop
 --------------------

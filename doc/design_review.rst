@@ -183,7 +183,7 @@ The first cut was reviewed once it met every transistor row at three corners. It
      - The loop bench had no mismatch run.
      - Leaves the zero's tracking unproven
      - Row phase_margin_mismatch, 10 samples at ss_cold, ss_hot and ff_hot, and the loop bench prints Rz·gm(Mp) at 50 uA and 5 mA.
-     - loop bench (row phase_margin_mismatch, 50.4 degrees at ss_cold of record; row rz_tracking, open at ss_cold)
+     - loop bench (row phase_margin_mismatch, 55.7 degrees at ss_cold in the CI run of commit bf1f6ca; row rz_tracking, open at ss_cold)
    * - M2
      - Ten samples a corner say little about the accuracy's tails.
      - Hides the trim's worth

@@ -58,18 +58,18 @@ These targets run outside CI:
 
 ## Results
 
-The figures below come from the CI run of commit RUNCOMMIT (`.ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/swaldo.toml` ended in SIGNOFF OPEN: everything that failed is on the pending list. The error amplifier, the Miller network and the trim DAC are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. "Worst" is the worst value over tt, ss_cold, ss_hot and ff_hot, and over 10 mismatch samples where the row has samples. The aims are the design review's margins, which are not locked. [doc/datasheet.rst](doc/datasheet.rst) lists every row, the project's own included, with its tag and run.
+The figures below come from the CI run of commit bf1f6ca (`.ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/swaldo.toml` ended in SIGNOFF OPEN: everything that failed is on the pending list. The error amplifier, the Miller network and the trim DAC are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. "Worst" is the worst value over tt, ss_cold, ss_hot and ff_hot, and over 10 mismatch samples where the row has samples. The aims are the design review's margins, which are not locked. [doc/datasheet.rst](doc/datasheet.rst) lists every row, the project's own included, with its tag and run.
 
 | Row | Limit | Aim | Worst | Where | Status |
 |---|---|---|---|---|---|
 | function_tt, output error after calibration | at most 12 mV | | 2.35 mV | tt | met |
 | function, output error after calibration | at most 12 mV | | 10.3 mV | ff_hot, 50 uA | met |
 | startup, calibrated and within 1% after enable | at most 20 us | | 11.5 us | ss_cold | met |
-| phase_margin, 50 uA to 5 mA | at least 45 deg | at least 55 deg | 60.2 deg | tt | met, aim met |
+| phase_margin, 50 uA to 5 mA | at least 45 deg | at least 55 deg | 59.7 deg | tt | met, aim met |
 | psrr_dc at 5 mA | at least 50 dB | at least 56 dB | 50.0 dB | ss_hot | met, aim missed |
 | psrr_100k at 5 mA | at least 26 dB | at least 30 dB | 26.6 dB | ss_hot | met, aim missed |
 | psrr_1m at 5 mA (stretch) | at least 20 dB | | 7.1 dB | ss_hot | not met |
-| accuracy, full line and load range | at most 12 mV | at most 6 mV | 11.4 mV | ff_hot, sample 10 | met, aim missed |
+| accuracy, full line and load range | at most 12 mV | at most 6 mV | 11.4 mV | ff_hot, sample 5 | met, aim missed |
 | undershoot, 0.1 to 5 mA in 200 ns | at most 200 mV | at most 150 mV | 177 mV | ss_hot | met, aim missed |
 | ground_current at 50 uA | at most 120 uA | | 106 uA | tt | met |
 | bias_startup | at most 2 us | | 1.37 us | ss_cold | met |
@@ -84,7 +84,7 @@ The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below
 
 The ground current leaves out the controller, because d_cosim draws no supply current. The controller's leakage from the flow's power report at the typical corner (tt_025C_1v80) is 0.63 nW, which leaves the figure at 106 uA.
 
-Each drawn block also has a configuration of its own in `signoff/`, which checks DRC and LVS and one row on its extracted netlist at tt, ss_cold and ff_hot. The areas are the figures of `.ci/run` at commit ae40d53:
+Each drawn block also has a configuration of its own in `signoff/`, which checks DRC and LVS and one row on its extracted netlist at tt, ss_cold and ff_hot. The areas are the figures of the same CI run of commit bf1f6ca:
 
 | Configuration | Row | Area |
 |---|---|---|
@@ -96,15 +96,30 @@ Longer runs are recorded in `doc/`: 100 mismatch samples of the accuracy bench a
 
 ## Simulation time
 
-Wall time of the tt run of each bench in the CI run of commit RUNCOMMIT, from the times its deck and its log were written, while the run shared the 8 cores with its other benches. The accuracy figure is one mismatch sample.
+Wall time of the tt run of each bench in the CI run of commit bf1f6ca, from the times its deck and its log were written, while the run shared the 8 cores with its other benches. The accuracy figure is one mismatch sample.
 
-SIMTABLE
+| Bench | What it simulates | Runs in `signoff/swaldo.toml` | Wall time a run at tt |
+|---|---|---|---|
+| startup | three power-ups with the controller, each to 40 us after en: en at 50 uA, en at 5 mA, a 20 us rail ramp with the reference already up | 4 | 146 s |
+| loop | operating point, two AC injections and an Rz test current at each of six loads | 4, and 30 mismatch samples | 14 s |
+| psrr | AC on the supply at 5 mA | 4 | 3 s |
+| accuracy | calibration, then eight line and load plateaus, 54 us | 40 | 74 s |
+| loadstep | 0.1 to 5 mA and back, 16 us | 4 | 31 s |
+| bias | supply ramp and en step from all nodes at zero | 4 | 6 s |
+| trim | six power-ups: input skewed 0 and ±5 mV, comparator moved ±3 sigma, late reference | 4 | 257 s |
+| drift | the controller's search by operating points at -40 and 85 C, then regulation with each code | 4 | 7 s |
+| ota | error amplifier, open loop, with its bias and DAC | 4 | 34 s |
+| calsw | switch resistance sweeps | 4 | 2 s |
+| dac | all 64 codes at two output voltages | 4 | 4 s |
+| model | block decks of the pass device and error amplifier, the model in Icarus, and the transistors with a 100 kHz supply tone | 4 | 54 s |
+| logic | the controller's testbench around the model and its reset test, in Icarus | 1 | 23 s |
+| flow | the controller through the OpenROAD flow, timed at two corners | 1 | 68 s |
 
-The faults rerun the loop, psrr, model and logic benches. The spec check of that run took SPECSECONDS s on 8 cores.
+The faults rerun the loop, psrr, model and logic benches. The spec check of that run took 787 s on 8 cores.
 
 ## Open items
 
-`signoff/pending` lists what is not met: the rows ota_gain, mirror_pole, rz_tracking and trim_comparator with their figures and the attempts recorded in `doc/design_notes.rst`, the stretch row psrr_1m, two misses at the crossings of the corners, and PENDINGSTRONGARM.
+`signoff/pending` lists what is not met: the rows ota_gain, mirror_pole, rz_tracking and trim_comparator with their figures and the attempts recorded in `doc/design_notes.rst`, the stretch row psrr_1m, and two misses at the crossings of the corners: trim_comparator as at ss_cold and ff_hot, and the ground current at tt with the passives low, which `doc/design_notes.rst` explains.
 
 ## Repository
 
