@@ -153,12 +153,8 @@ def loop_gain(vfb, vsense, iprobe):
     return gains
 
 
-def margin(frequency, gains):
-    """(low-frequency gain in dB, unity-gain frequency, phase margin in degrees) at the first
-    downward crossing of unity, with the phase unwrapped from the lowest frequency."""
-    magnitudes = [abs(gain) for gain in gains]
-    if magnitudes[0] <= 1:
-        raise FigureError("the loop gain starts below unity")
+def unwrapped_phase(gains):
+    """Phase in degrees, unwrapped from the lowest frequency on."""
     # A loop that is not negative at low frequency starts near -180 degrees, so it shows no margin.
     phases, previous = [], math.degrees(cmath.phase(gains[0]))
     if previous > 90:
@@ -168,6 +164,16 @@ def margin(frequency, gains):
         phase += 360 * round((previous - phase) / 360)
         phases.append(phase)
         previous = phase
+    return phases
+
+
+def margin(frequency, gains):
+    """(low-frequency gain in dB, unity-gain frequency, phase margin in degrees) at the first
+    downward crossing of unity, with the phase unwrapped from the lowest frequency."""
+    magnitudes = [abs(gain) for gain in gains]
+    if magnitudes[0] <= 1:
+        raise FigureError("the loop gain starts below unity")
+    phases = unwrapped_phase(gains)
     for index in range(1, len(gains)):
         if magnitudes[index] < 1 <= magnitudes[index - 1]:
             low, high = math.log10(magnitudes[index - 1]), math.log10(magnitudes[index])

@@ -78,7 +78,7 @@ The corners of every figure below are tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -40
 Operation
 ---------
 
-While ``en`` is low, or while the bias, the rail (above about 1.52 V rising, 1.45 V falling) or the reference (above 22/43 of vin) is not up, the controller is held in reset, the pass device is held off and ``vout`` falls to 0 V. Once all three are up, the controller counts four clocks, then tests one trim bit every two clocks from the MSB down. For each bit the error amplifier's inputs are shorted to ``vref``, its output is equalised to its mirror's diode node, released, and compared with it by a StrongARM latch half a clock later. After the LSB, ``cal`` falls, the loop closes, ``ready`` rises and the controller stops its own clock. A fall of ``en`` or of the internal ``bias_ok`` starts a new calibration.
+While ``en`` is low, or while the bias, the rail (above 1.52 V rising and 1.44 V falling, within 9 mV over the four corners, bias bench in the run of the figures table) or the reference (above 22/43 of vin) is not up, the controller is held in reset, the pass device is held off and ``vout`` falls to 0 V. Once all three are up, the controller counts four clocks, then tests one trim bit every two clocks from the MSB down. For each bit the error amplifier's inputs are shorted to ``vref``, its output is equalised to its mirror's diode node, released, and compared with it by a StrongARM latch half a clock later. After the LSB, ``cal`` falls, the loop closes, ``ready`` rises and the controller stops its own clock. A fall of ``en`` or of the internal ``bias_ok`` starts a new calibration.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +367,7 @@ All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.to
 
 Rows marked open are listed with their figures in ``signoff/pending``, and the attempts at each are described in ``doc/design_notes.rst``. Stretch rows gate nothing.
 
-Each curve below names in its caption the script, commit and corners that drew it. The supply-rejection, loop, power-up and load-step curves and the figures outside the rated range were drawn at commit 31cf10a, before the comparator's kickback fix (commit dfe60bd). Between that commit's figures and the table above, the rated figures moved by at most 0.5 degrees of phase margin and 0.03 mV of accuracy.
+Each curve below names in its caption the script, commit and corners that drew it. The supply-rejection, loop, power-up and load-step curves and the figures outside the rated range were drawn at commit 31cf10a, before the comparator's kickback fix (commit dfe60bd). The circuit did not change between that commit and commit 4492430, whose CI run gave 60.2 degrees of phase margin, 11.40 mV of accuracy and 176.68 mV of undershoot, against 59.7 degrees, 11.37 mV and 176.67 mV in the table above. Its function, start-up and supply-rejection figures at 100 kHz and below were the same to every printed digit.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

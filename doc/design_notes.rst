@@ -113,7 +113,7 @@ Reset held from time zero left the controller unknown until its first clock
    The controller clears its synchroniser on a falling edge of ``en & bias_ok``. In Icarus, an input that starts at 0 makes no edge, so every output stayed unknown until the first rising clock, when the gated clock's change from 0 to unknown happened to clear it. The reset test now drives ``en`` and ``bias_ok`` low from unknown at 1 ns, as a pin does once its driver comes up, and checks every output at 100 ns, before the first clock edge (``unknown_outputs = 0``, ``python3 benches/logic.py``). Verilator starts every flop at 0, so the d_cosim benches begin in reset either way.
 
 The controller's synthesis hung in CI
-   In the first CI run of the flow bench, yosys waited for ABC for 30 minutes at 0% CPU, and the bench timed out. The flow script had pointed TMPDIR at its work folder, 46 characters deep under ``build/signoff``. ABC echoes the command that sources its script from that folder, and with no terminal (CI runs with an empty environment, so TERM is unset) it breaks an echo longer than about 60 columns, so yosys never saw the line that it waits for. A synthesis with TERM unset and that TMPDIR hung every time, and with the system's /tmp it finished in 6 s. The synthesis step now runs with TMPDIR at /tmp, and the other steps keep their scratch files in the work folder.
+   In the first CI run of the flow bench, yosys waited for ABC for 30 minutes at 0% CPU, and the bench timed out. The flow script had pointed TMPDIR at its work folder, 46 characters deep under ``build/signoff``. ABC echoes the command that sources its script from that folder, and with no terminal (CI runs with an empty environment, so TERM is unset) it breaks an echo longer than about 60 columns, so yosys never saw the line that it waits for. Both runs with TERM unset and a TMPDIR that deep hung (the CI run and one by hand), and the same synthesis with the system's /tmp finished in 6 s. The synthesis step now runs with TMPDIR at /tmp, and the other steps keep their scratch files in the work folder.
 
 Ground current at tt with the passives low
-   With resistors and capacitors at their low corner, the ground current at tt and 50 uA is 126.8 uA against the 120 uA that the specification sets at the typical corner (``make crossings`` at commit 19acaeb). Every branch follows 1/R: the bias and the 24-unit OTA tail (60 uA at tt) come from a beta multiplier on res_high_po, and the divider's 30 uA is 1.3 V across res_high_po, so the whole 106 uA at tt rises by the same ratio. Holding 120 uA there would need about 101 uA at tt. An 18-unit tail left psrr_100k at 25.4 dB at ss_hot (see above), and a divider at 23 uA would raise the fb input's source resistance by a third and drop fb_pole from 40.9 MHz to about 31 MHz at ss_cold, so neither branch has the room. No attempt was simulated, and the miss stays listed.
+   With resistors and capacitors at their low corner, the ground current at tt and 50 uA is 126.8 uA against the 120 uA that the specification sets at the typical corner (``make crossings`` at commit 19acaeb). Every branch follows 1/R: the bias and the 24-unit OTA tail (60 uA at tt) come from a beta multiplier on res_high_po, and the divider's 30 uA is 1.3 V across res_high_po, so the whole 106 uA at tt rises by the same ratio. Holding 120 uA there would need about 101 uA at tt. An 18-unit tail left psrr_100k at 25.4 dB at ss_hot (see above), and a divider at 23 uA would raise the fb input's source resistance by 30%, which by that ratio alone would take fb_pole from 40.9 MHz to about 31 MHz at ss_cold (an estimate, not simulated), so neither branch has the room. No attempt was simulated, and the miss stays listed.

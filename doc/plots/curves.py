@@ -2,8 +2,6 @@
 """Datasheet curves"""
 
 import argparse
-import cmath
-import math
 import pathlib
 import re
 import subprocess
@@ -91,19 +89,6 @@ def load_current(folder, time):
     return numpy.interp(time, words[0::2], words[1::2])
 
 
-def unwrapped_phase(gains):
-    """Phase in degrees from the lowest frequency on, as figures.margin takes it."""
-    phases, previous = [], math.degrees(cmath.phase(gains[0]))
-    if previous > 90:
-        previous -= 360
-    for gain in gains:
-        phase = math.degrees(cmath.phase(gain))
-        phase += 360 * round((previous - phase) / 360)
-        phases.append(phase)
-        previous = phase
-    return numpy.array(phases)
-
-
 # Drawing
 
 def new_figure(rows):
@@ -160,7 +145,7 @@ def draw_loop(head, reuse):
             _, crossing, margin = figures.margin(list(frequency), gains)
             label = f"{corner}, {LOADS[load]}: PM {margin:.1f} deg at {crossing / 1e6:.2f} MHz"
             gain_axis.semilogx(frequency, 20 * numpy.log10(numpy.abs(gains)), style, color=COLOURS[corner], label=label)
-            phase_axis.semilogx(frequency, unwrapped_phase(gains), style, color=COLOURS[corner])
+            phase_axis.semilogx(frequency, figures.unwrapped_phase(gains), style, color=COLOURS[corner])
     gain_axis.axhline(0, color="0.5", linewidth=0.8)
     phase_axis.axhline(-180, color="0.5", linewidth=0.8)
     gain_axis.set_ylabel("Loop gain (dB)")

@@ -80,7 +80,7 @@ The figures below come from the CI run of commit bf1f6ca (`.ci/run` on a clean c
 | flow_hold_slack, same corners | at least 0 ns | | 0.075 ns | ff | met |
 | flow_route, routing violations | 0 | | 0 | routed | met |
 
-The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below vin and the error amplifier's gain falls to 16 dB, so its systematic offset there, about 9 mV, is most of the error. The worst setup slack is set by the 10 ns bound that the flow's constraints give `en` and `bias_ok` to the synchroniser's clear pins; the worst clocked path has 185 ns to spare at 2 MHz.
+The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below vin and the error amplifier's gain falls to 16 dB, so its systematic offset there, about 9 mV, is most of the error. The worst setup slack is set by the 10 ns bound that the flow's constraints give `en` and `bias_ok` to the synchroniser's clear pins; the worst clocked path has 185.5 ns to spare at ss (the flow bench's timing report in the same run).
 
 The ground current leaves out the controller, because d_cosim draws no supply current. The controller's leakage from the flow's power report at the typical corner (tt_025C_1v80) is 0.63 nW, which leaves the figure at 106 uA.
 
