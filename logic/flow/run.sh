@@ -126,7 +126,7 @@ drc=$(number "$work/logs/sky130hd/swaldo_ctrl/base/5_2_route.log" "^.*Number of 
 drc_listed=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)
 [[ $drc == "$drc_listed" ]] || fail "the router logged $drc DRC violations and listed $drc_listed"
 antennas=$(number "$work/timing/tt.log" "^antenna_violations ([0-9]+)$")
-cells=$(number "$reports/synth_stat.txt" "^ *([0-9]+) +[0-9.]+ +cells$")
+cells=$(number "$reports/synth_stat.txt" "^ *([0-9]+) +[0-9.eE+]+ +cells$")
 leakage_w=$(number "$work/timing/tt.log" "^Total +[-0-9.e+]+ +[-0-9.e+]+ +([-0-9.e+]+) +[-0-9.e+]+ .*$")
 
 echo "flow: routing left $drc DRC and $antennas antenna violations"
