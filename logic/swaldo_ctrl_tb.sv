@@ -9,21 +9,25 @@ module swaldo_ctrl_tb;
     localparam real ILOAD = 50e-6;    // A
     localparam real VIN_DIP = 1.40;   // V, under the supply monitor's falling trip
 
-    // Rising clock edges from the release of en & bias_ok to ready: two in
-    // the reset synchroniser, four settling, and a trial and an integration
-    // for each of the six bits
-    localparam int SEARCH_CLOCKS = 2 + 4 + 2 * 6;
+    // Rising clock edges from the release of en & bias_ok: two in the reset
+    // synchroniser and four settling, then for each search a trial and an
+    // integration for each of the six bits, the found code and the code above
+    localparam int SETTLE_CLOCKS = 2 + 4;
+    localparam int SEARCH_LENGTH = 2 * (6 + 2);
+    localparam int SEARCHES_MAX  = 4;
+    localparam int SEARCH_CLOCKS = SETTLE_CLOCKS + SEARCH_LENGTH;
 
     localparam real READY_LIMIT   = 60000.0;  // ns, from a case's start to ready
     localparam real SETTLE_TIME   = 5000.0;   // ns, from ready to the vout check
-    localparam real RUN_LIMIT     = 3.0e6;    // ns, the whole run
+    localparam real RUN_LIMIT     = 6.0e6;    // ns, the whole run, with room for four searches in every case
 
     // The model's amplifier has a finite gain (GM1 over GO_LIGHT, about 76),
     // which leaves vout 5.5 mV above (vref - offset)/BETA at 50 uA and 1.8 V
     // whatever the code. The bound takes that in with 2.5 mV to spare.
     localparam real VOUT_TOLERANCE = 8e-3;   // V
+    localparam real VOUT_OFF       = 0.1;    // V, output held off in reset
 
-    real  vin = VIN;
+    real  vin = 0.0;
     real  vref = VREF;
     real  iload = ILOAD;
     real  vout;
@@ -51,9 +55,10 @@ module swaldo_ctrl_tb;
     // 2 MHz clock, which a case can hold
     always #250 if (clock_running) clk = ~clk;
 
-    // Case state
+    // Case state, with the code each search of the case must find
     string      case_name = "power_up";
-    logic [5:0] expected = 6'd0;
+    logic [5:0] search_codes [SEARCHES_MAX];
+    int         searches = 1;
     int         clocks = 0;
     bit         settled = 1'b0;
     int         mismatches = 0;
@@ -85,15 +90,59 @@ module swaldo_ctrl_tb;
                 code_for = code;
     endfunction
 
-    // Trial code after a given number of clocks, for a search that ends on code
-    function automatic logic [5:0] trial(input logic [5:0] code, input int count);
+    // Code a search finds when the offset moves from early to late after
+    // its first three bits
+    function automatic logic [5:0] search(input real early, input real late);
+        logic [5:0] code;
+        code = 6'd0;
+        for (int position = 5; position >= 0; position--) begin
+            code[position] = 1'b1;
+            if (offset((position >= 3) ? early : late, code) > 0.0)
+                code[position] = 1'b0;
+        end
+        return code;
+    endfunction
+
+    // Whether a found code passes both checks at a given offset
+    function automatic bit stands(input logic [5:0] code, input real vos);
+        return (code == 6'd0 || offset(vos, code) <= 0.0) && (code == 6'd63 || offset(vos, code + 1) > 0.0);
+    endfunction
+
+    function automatic logic [5:0] expected();
+        return search_codes[searches - 1];
+    endfunction
+
+    function automatic int ready_clock();
+        return SETTLE_CLOCKS + SEARCH_LENGTH * searches;
+    endfunction
+
+    // Trial code after a given number of clocks
+    function automatic logic [5:0] trial(input int count);
+        logic [5:0] code;
+        int step;
         int position;
-        if (count < 6)
+        if (count < SETTLE_CLOCKS)
             return 6'd0;
-        if (count >= SEARCH_CLOCKS)
+        if (count >= ready_clock())
+            return expected();
+        code = search_codes[(count - SETTLE_CLOCKS) / SEARCH_LENGTH];
+        step = (count - SETTLE_CLOCKS) % SEARCH_LENGTH / 2;
+        if (step < 6) begin
+            position = 5 - step;
+            return (code & (6'h3f << (position + 1))) | (6'd1 << position);
+        end
+        if (step == 6 || code == 6'd63)
             return code;
-        position = 5 - (count - 6) / 2;
-        return (code & (6'h3f << (position + 1))) | (6'd1 << position);
+        return code + 6'd1;
+    endfunction
+
+    // Clocks that carry an eq pulse, and those that carry a strobe
+    function automatic bit eq_due(input int count);
+        return count >= SETTLE_CLOCKS && count < ready_clock() && (count - SETTLE_CLOCKS) % 2 == 0;
+    endfunction
+
+    function automatic bit strobe_due(input int count);
+        return count > SETTLE_CLOCKS && count < ready_clock() && (count - SETTLE_CLOCKS) % 2 == 1;
     endfunction
 
     // Count clocks since the controller's request was released
@@ -115,15 +164,15 @@ module swaldo_ctrl_tb;
         logic searching;
         logic eq_expected;
         logic strobe_expected;
-        searching = (clocks < SEARCH_CLOCKS);
-        eq_expected = (clocks >= 6 && clocks <= 16 && clocks % 2 == 0);
-        strobe_expected = (clocks >= 7 && clocks <= 17 && clocks % 2 == 1);
+        searching = (clocks < ready_clock());
+        eq_expected = eq_due(clocks);
+        strobe_expected = strobe_due(clocks);
         if (ready !== !searching)
             note($sformatf("at clock %0d ready expected %0d, saw %b", clocks, !searching, ready));
         else if (regulator.cal !== searching)
             note($sformatf("at clock %0d cal expected %0d, saw %b", clocks, searching, regulator.cal));
-        else if (trim !== trial(expected, clocks))
-            note($sformatf("at clock %0d trim expected %0d, saw %0d", clocks, trial(expected, clocks), trim));
+        else if (trim !== trial(clocks))
+            note($sformatf("at clock %0d trim expected %0d, saw %0d", clocks, trial(clocks), trim));
         else if (regulator.eq !== eq_expected)
             note($sformatf("at clock %0d eq expected %0d, saw %b", clocks, eq_expected, regulator.eq));
         else if (regulator.strobe !== strobe_expected)
@@ -132,11 +181,11 @@ module swaldo_ctrl_tb;
 
     // Catch pulses outside their clocks, even between samples
     always @(posedge regulator.eq)
-        if (!(clocks >= 6 && clocks <= 16 && clocks % 2 == 0))
+        if (!eq_due(clocks))
             note($sformatf("eq pulse at clock %0d, ready %b", clocks, ready));
 
     always @(posedge regulator.strobe)
-        if (!(clocks >= 7 && clocks <= 17 && clocks % 2 == 1))
+        if (!strobe_due(clocks))
             note($sformatf("strobe pulse at clock %0d, ready %b", clocks, ready));
 
     // Check that the clock gate has shut once calibrated
@@ -166,11 +215,16 @@ module swaldo_ctrl_tb;
         #60;
     endtask
 
+    task automatic expect_code(input logic [5:0] code);
+        search_codes[0] = code;
+        searches = 1;
+    endtask
+
     task automatic start_case(input string name, input real vos, input logic [5:0] code);
         align();
         en = 1'b0;
         case_name = name;
-        expected = code;
+        expect_code(code);
         mismatches = 0;
         regulator.vos = vos;
         #1000;
@@ -185,23 +239,97 @@ module swaldo_ctrl_tb;
             note($sformatf("clock %0d never came", count));
     endtask
 
-    task automatic finish_case();
+    // Move the offset after the third bit of a search, as a reference still
+    // settling would
+    task automatic move_offset(input int index, input real vos);
+        wait_clocks(SETTLE_CLOCKS + SEARCH_LENGTH * index + 5);
+        align();
+        regulator.vos = vos;
+    endtask
+
+    // Move the offset halfway through the first search. The code found fails
+    // a check, and a second search finds the one for the new offset.
+    task automatic settle_offset(input string name, input int first, input int second);
+        start_case(name, placing(first), first);
+        search_codes[0] = search(placing(first), placing(second));
+        search_codes[1] = second;
+        searches = 2;
+        if (stands(search_codes[0], placing(second)))
+            note($sformatf("code %0d of the first search stands, so no second search is due", search_codes[0]));
+        move_offset(0, placing(second));
+        finish_case();
+    endtask
+
+    // Wait for ready and check the clock it rose at
+    task automatic wait_ready();
         int waited;
-        real vout_expected;
         waited = 0;
         while (ready !== 1'b1 && waited < READY_LIMIT) begin
             #10;
             waited += 10;
         end
-        if (ready !== 1'b1) begin
+        if (ready !== 1'b1)
             note($sformatf("ready expected within %0.0f us, saw %b", READY_LIMIT / 1000.0, ready));
-        end else begin
-            if (clocks != SEARCH_CLOCKS)
-                note($sformatf("ready expected at clock %0d, rose at clock %0d", SEARCH_CLOCKS, clocks));
+        else if (clocks != ready_clock())
+            note($sformatf("ready expected at clock %0d, rose at clock %0d", ready_clock(), clocks));
+    endtask
+
+    // Stop the clock at a level once calibrated, then drop and raise en with
+    // the clock still held. The controller must stay in reset with the output
+    // off until the clock runs again, then calibrate from the start.
+    task automatic cycle_en_held(input string name, input logic level, input int first, input int second);
+        realtime stopped_at;
+        start_case(name, placing(first), first);
+        wait_ready();
+        settled = 1'b1;
+        #(SETTLE_TIME);
+        if (trim !== first)
+            note($sformatf("code expected %0d before the clock stopped, saw %0d", first, trim));
+
+        // Stop the clock just past an edge to the level asked for
+        if (level)
+            @(posedge clk);
+        else
+            @(negedge clk);
+        #60;
+        clock_running = 1'b0;
+        stopped_at = $realtime;
+        #1000;
+
+        // Cycle en and move the offset while it is low
+        settled = 1'b0;
+        en = 1'b0;
+        regulator.vos = placing(second);
+        expect_code(second);
+        #1000;
+        en = 1'b1;
+
+        // Check the reset state for as long as the clock is held
+        for (int step = 0; step < 60; step++) begin
+            #100;
+            if (ready !== 1'b0 || regulator.cal !== 1'b1)
+                note($sformatf("with the clock held %0d, ready %b and cal %b", level, ready, regulator.cal));
+            if (clk !== level)
+                note($sformatf("clock expected held at %0d, saw %b", level, clk));
+        end
+        if (!(vout < VOUT_OFF))
+            note($sformatf("vout expected under %0.2f V with the clock held, saw %0.4f V", VOUT_OFF, vout));
+        $display("logic: %s held the clock at %0d for %0.1f us, ready %b, cal %b, vout %0.4f V", name, level,
+                 ($realtime - stopped_at) / 1000.0, ready, regulator.cal, vout);
+
+        clock_running = 1'b1;
+        finish_case();
+    endtask
+
+    task automatic finish_case();
+        real vout_expected;
+        string searched;
+        wait_ready();
+        if (ready === 1'b1) begin
             settled = 1'b1;
             #(SETTLE_TIME);
-            if (trim !== expected)
-                note($sformatf("code expected %0d, saw %0d", expected, trim));
+            if (trim !== expected())
+                note($sformatf("code expected %0d, saw %0d", expected(), trim));
             vout_expected = (vref - offset(regulator.vos, trim)) / regulator.BETA;
             if (!(vout >= vout_expected - VOUT_TOLERANCE && vout <= vout_expected + VOUT_TOLERANCE))
                 note($sformatf("vout expected %0.4f V within %0.1f mV, saw %0.4f V",
@@ -211,10 +339,13 @@ module swaldo_ctrl_tb;
         if (mismatches > 0) begin
             failures++;
             $display("FAIL %s: %s (%0d mismatches, code expected %0d, saw %0d)", case_name, first_mismatch,
-                     mismatches, expected, trim);
+                     mismatches, expected(), trim);
         end else begin
-            $display("logic: %s found code %0d, vout %0.4f V, %0.2f mV from the ideal", case_name, trim, vout,
-                     (vout - (vref - offset(regulator.vos, trim)) / regulator.BETA) * 1e3);
+            searched = "";
+            if (searches > 1)
+                searched = $sformatf(" after %0d searches", searches);
+            $display("logic: %s found code %0d%s, vout %0.4f V, %0.2f mV from the ideal", case_name, trim,
+                     searched, vout, (vout - (vref - offset(regulator.vos, trim)) / regulator.BETA) * 1e3);
         end
         settled = 1'b0;
     endtask
@@ -222,8 +353,20 @@ module swaldo_ctrl_tb;
     initial begin
         real vos;
 
-        $display("logic: trim step %0.4f mV, beta %0.4f, %0d clocks from release to ready",
-                 regulator.TRIM_STEP * 1e3, regulator.BETA, SEARCH_CLOCKS);
+        $display("logic: trim step %0.4f mV, beta %0.4f, %0d clocks from release to ready, %0d with %0d searches",
+                 regulator.TRIM_STEP * 1e3, regulator.BETA, SEARCH_CLOCKS,
+                 SETTLE_CLOCKS + SEARCH_LENGTH * SEARCHES_MAX, SEARCHES_MAX);
+
+        // Ramp the rail once the first clock edge has reset the controller.
+        // bias_ok starts low without an edge, so the outputs are unknown until
+        // then. A rail already up through that time leaves the model's Miller
+        // capacitor far from its usual charge, and the first two closings of
+        // the loop then overshoot past the vout check.
+        #1000;
+        for (int step = 1; step <= 100; step++) begin
+            vin = VIN * step / 100.0;
+            #10;
+        end
 
         // Every code
         for (int code = 0; code < 64; code++) begin
@@ -251,7 +394,7 @@ module swaldo_ctrl_tb;
         align();
         en = 1'b0;
         regulator.vos = placing(21);
-        expected = 21;
+        expect_code(21);
         #1000;
         en = 1'b1;
         finish_case();
@@ -268,7 +411,7 @@ module swaldo_ctrl_tb;
         if (regulator.bias_ok !== 1'b0)
             note($sformatf("bias_ok expected low at %0.2f V, saw %b", vin, regulator.bias_ok));
         regulator.vos = placing(50);
-        expected = 50;
+        expect_code(50);
         #2000;
         align();
         for (int step = 1; step <= 100; step++) begin
@@ -300,6 +443,27 @@ module swaldo_ctrl_tb;
         #7000;
         clock_running = 1'b1;
         finish_case();
+
+        // Move the offset once, up and then down
+        settle_offset("offset_settling_up", 20, 29);
+        settle_offset("offset_settling_down", 42, 21);
+
+        // Move the offset down during every search. The found code fails its
+        // check every time, and the fourth search's code is kept.
+        start_case("offset_drifting", placing(50), 50);
+        searches = SEARCHES_MAX;
+        for (int index = 0; index < SEARCHES_MAX; index++) begin
+            search_codes[index] = search(placing(50 - 8 * index), placing(42 - 8 * index));
+            if (stands(search_codes[index], placing(42 - 8 * index)))
+                note($sformatf("code %0d of search %0d stands", search_codes[index], index + 1));
+        end
+        for (int index = 0; index < SEARCHES_MAX; index++)
+            move_offset(index, placing(42 - 8 * index));
+        finish_case();
+
+        // Cycle en with the clock held low, then high
+        cycle_en_held("en_cycle_clock_low", 1'b0, 44, 9);
+        cycle_en_held("en_cycle_clock_high", 1'b1, 17, 58);
 
         $display("logic: %0d cases run, %0d failed", cases, failures);
         $display("failures = %0d", failures);
