@@ -8,7 +8,7 @@ rref refsrc ref 1k
 * Supply ramp with en tied high
 vsup1 vin1 0 pwl(0 0 2u {vdd})
 ren1 vin1 en1 10k
-xbias1 vin1 0 en1 ref ota1 dac1 ok1 swaldo_bias
+xbias1 vin1 0 en1 ref ota1 dac1 ok1 0 0 0 swaldo_bias
 vmo1 ota1 lo1 0
 xlo1 lo1 lo1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmd1 dac1 ld1 0
@@ -19,7 +19,7 @@ xbuf1 ok1 0 0 vin1 vin1 okx1 sky130_fd_sc_hd__buf_1
 vsup2 vin2 0 {vdd}
 ven2 ensrc2 0 pulse(0 {vdd} 1u 5n 5n 1 2)
 ren2 ensrc2 en2 1k
-xbias2 vin2 0 en2 ref ota2 dac2 ok2 swaldo_bias
+xbias2 vin2 0 en2 ref ota2 dac2 ok2 0 0 0 swaldo_bias
 vmo2 ota2 lo2 0
 xlo2 lo2 lo2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmd2 dac2 ld2 0
@@ -29,7 +29,7 @@ xbuf2 ok2 0 0 vin2 vin2 okx2 sky130_fd_sc_hd__buf_1
 * Supply sweep at 10 mV/us through both thresholds
 vsup3 vin3 0 pwl(0 1.35 2u 1.35 3u 1.46 19u 1.62 20u 1.50 32u 1.38)
 ren3 vin3 en3 10k
-xbias3 vin3 0 en3 ref ota3 dac3 ok3 swaldo_bias
+xbias3 vin3 0 en3 ref ota3 dac3 ok3 0 0 0 swaldo_bias
 xlo3 ota3 ota3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xld3 dac3 dac3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuf3 ok3 0 0 vin3 vin3 okx3 sky130_fd_sc_hd__buf_1
@@ -37,7 +37,7 @@ xbuf3 ok3 0 0 vin3 vin3 okx3 sky130_fd_sc_hd__buf_1
 * Outputs held at 0.9 V for compliance
 vsup4 vin4 0 {vdd}
 ren4 vin4 en4 10k
-xbias4 vin4 0 en4 ref ota4 dac4 ok4 swaldo_bias
+xbias4 vin4 0 en4 ref ota4 dac4 ok4 0 0 0 swaldo_bias
 vmo4 ota4 0 0.9
 vmd4 dac4 0 0.9
 xbuf4 ok4 0 0 vin4 vin4 okx4 sky130_fd_sc_hd__buf_1

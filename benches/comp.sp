@@ -5,8 +5,8 @@ swaldo Miller network testbench
 * Bias a copy for gm at 50 uA
 vsupgl vsupgl 0 {vdd}
 rsupgl vsupgl vingl 0.1
-xpassgl vingl gategl voutpgl repgl vingl swaldo_pass
-xcompgl 0 gategl voutgl repgl xgl swaldo_comp
+xpassgl vingl gategl voutpgl repgl vingl bgl 0 0 swaldo_pass
+xcompgl 0 gategl voutgl repgl xgl bgl swaldo_comp
 vsensegl voutpgl voutgl 0
 voutgl voutsgl 0 1.30
 routgl voutsgl voutgl 0.1
@@ -16,8 +16,8 @@ vgategl gategl 0 dc 1.0 ac 1
 * Bias a copy for Rz at 50 uA
 vsuprl vsuprl 0 {vdd}
 rsuprl vsuprl vinrl 0.1
-xpassrl vinrl gaterl voutprl reprl vinrl swaldo_pass
-xcomprl 0 gaterl voutrl reprl xrl swaldo_comp
+xpassrl vinrl gaterl voutprl reprl vinrl brl 0 0 swaldo_pass
+xcomprl 0 gaterl voutrl reprl xrl brl swaldo_comp
 vsenserl voutprl voutrl 0
 voutrl voutsrl 0 1.30
 routrl voutsrl voutrl 0.1
@@ -28,8 +28,8 @@ iacrl voutrl xrl dc 0 ac 1
 * Bias a copy for gm at 5 mA
 vsupgh vsupgh 0 {vdd}
 rsupgh vsupgh vingh 0.1
-xpassgh vingh gategh voutpgh repgh vingh swaldo_pass
-xcompgh 0 gategh voutgh repgh xgh swaldo_comp
+xpassgh vingh gategh voutpgh repgh vingh bgh 0 0 swaldo_pass
+xcompgh 0 gategh voutgh repgh xgh bgh swaldo_comp
 vsensegh voutpgh voutgh 0
 voutgh voutsgh 0 1.30
 routgh voutsgh voutgh 0.1
@@ -39,8 +39,8 @@ vgategh gategh 0 dc 1.0 ac 1
 * Bias a copy for Rz at 5 mA
 vsuprh vsuprh 0 {vdd}
 rsuprh vsuprh vinrh 0.1
-xpassrh vinrh gaterh voutprh reprh vinrh swaldo_pass
-xcomprh 0 gaterh voutrh reprh xrh swaldo_comp
+xpassrh vinrh gaterh voutprh reprh vinrh brh 0 0 swaldo_pass
+xcomprh 0 gaterh voutrh reprh xrh brh swaldo_comp
 vsenserh voutprh voutrh 0
 voutrh voutsrh 0 1.30
 routrh voutsrh voutrh 0.1
@@ -73,9 +73,9 @@ print mp_light_ua mp_heavy_ua rep_light_mv rep_heavy_mv
 
 * Compare the source-gate voltages of Mp and of Mz
 let vsg_mp_light_mv = (v(vinrl) - v(gaterl))*1000
-let vsg_mz_light_mv = (v(voutrl) - v(xcomprl.b))*1000
+let vsg_mz_light_mv = (v(voutrl) - v(brl))*1000
 let vsg_mp_heavy_mv = (v(vinrh) - v(gaterh))*1000
-let vsg_mz_heavy_mv = (v(voutrh) - v(xcomprh.b))*1000
+let vsg_mz_heavy_mv = (v(voutrh) - v(brh))*1000
 print vsg_mp_light_mv vsg_mz_light_mv vsg_mp_heavy_mv vsg_mz_heavy_mv
 
 * Measure at 1 kHz, where Cc is far above Rz

@@ -14,8 +14,8 @@ vreference vrs 0 {vref}
 rreference vrs vref 1k
 
 * Bias, amplifier and DAC at mid-scale
-xbias vin 0 en vref ib_ota ib_dac ok swaldo_bias
-xota vin 0 ib_ota inp vref out diode swaldo_ota
+xbias vin 0 en vref ib_ota ib_dac ok 0 0 ota_tail swaldo_bias
+xota vin 0 ib_ota inp vref out diode ota_tail swaldo_ota
 vhigh high 0 {vdd}
 xdac 0 ib_dac out diode high 0 0 0 0 0 0 high high high high high swaldo_dac
 
@@ -68,7 +68,7 @@ foreach node pbias nbias vg rv vdm vtail tail mirror cmpo vgood rtail rmirror cm
 end
 reset
 op
-let vtail = v(xota.tail)
+let vtail = v(ota_tail)
 let vdiode = v(diode)
 print vtail vdiode
 

@@ -1,6 +1,6 @@
 * swaldo bias and supply good
 
-.subckt swaldo_bias vin vss en vref ib_ota ib_dac bias_ok
+.subckt swaldo_bias vin vss en vref ib_ota ib_dac bias_ok boost boost_dac ota_tail
 
 * Beta multiplier core
 xn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, long for low Vds sensitivity
@@ -14,11 +14,40 @@ xr1 degen deg1 vss sky130_fd_pr__res_high_po w=0.35 l=33 $ three in series set 0
 xr2 deg1 deg2 vss sky130_fd_pr__res_high_po w=0.35 l=33 $ three in series set 0.625 uA
 xr3 deg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=33 $ three in series set 0.625 uA
 
-* OTA tail reference, four units
-xo1 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+* OTA tail reference, two and a half units
+xo1 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 of 37 uA at tt, which sets the first slew of a step from 0.1 mA
 xo2 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xo3 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xo4 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xo3 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit
+
+* Boost into the OTA tail, seven times Mb's current
+xbn1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of two units, the OTA tail's own size
+xbn2 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt1 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fourteen units in parallel with the tail, 290 uA at 5 mA
+xbt2 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt3 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt4 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt5 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt6 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt7 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt8 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt9 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt10 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt11 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt12 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt13 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbt14 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Boost to the DAC reference, Mbd's current over 17.4
+* The share sets how the trim step follows gm1 as the tail grows. It is set by the trim bench's
+* 5 mA case, which errs low at ss_cold and high at ff_hot by about equal amounts.
+xdn1 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn2 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn3 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn4 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn5 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdno dflip boost_dac vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=2 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xdpd dflip dflip vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpo ib_dac dflip vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC reference from vref across a resistor
 * The trim step at the OTA input is Iu/gm1. The beta multiplier sets gm1 near ln(K)/R, flat in temperature,
@@ -28,8 +57,11 @@ xvn2 vg vref vtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xvm1 vdm vdm vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 1.62 V
 xvm2 vg vdm vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 1.62 V
 xvt vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xvp rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.27 uA at tt
-xvd ib_dac vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies xvp, 1:1
+xvp1 rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units carry 1.27 uA at tt
+xvp2 rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp3 rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvd1 ib_dac vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 0.85 uA, which keeps the step at I0 under 0.5 mV
+xvd2 ib_dac vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc vg rv sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF Miller; 0.5 pF slewed too slowly to start within 2 us
 xvoff vg en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 xrd1 rv rd1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ twelve in series, 0.94 MOhm; same type as the bias resistor
@@ -180,5 +212,8 @@ cw14 vg vss 5f
 cw15 rv vss 10f
 cw16 cmpr vss 5f
 cw17 refgood vss 5f
+cw18 boost vss 10f
+cw19 boost_dac vss 10f
+cw21 dflip vss 5f
 
 .ends swaldo_bias

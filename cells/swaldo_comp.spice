@@ -1,6 +1,6 @@
 * swaldo Miller network
 
-.subckt swaldo_comp vss gate vout rep x
+.subckt swaldo_comp vss gate vout rep x b
 
 * Miller capacitor, top plate on the gate
 xcc1 gate x sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 units of 1.82 pF, Cc = 20 pF

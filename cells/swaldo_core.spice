@@ -26,8 +26,8 @@ xbcmp cmp_a vss vss vin vin cmp sky130_fd_sc_hd__buf_1
 xbok ok_a vss vss vin vin bias_ok sky130_fd_sc_hd__buf_1
 
 * Bias and error amplifier
-xbias vin vss en vref ib_ota ib_dac ok_a swaldo_bias
-xota vin vss ib_ota inp vref out diode swaldo_ota
+xbias vin vss en vref ib_ota ib_dac ok_a boost boost_dac ota_tail swaldo_bias
+xota vin vss ib_ota inp vref out diode ota_tail swaldo_ota
 xdac vss ib_dac out diode d5 d4 d3 d2 d1 d0 n5 n4 n3 n2 n1 n0 swaldo_dac
 
 * Calibration switches and comparator
@@ -35,8 +35,8 @@ xsw vin vss cal_h cal_n eq_h eq_n out diode gate sense vref sel swaldo_calsw
 xsa vin vss strobe_h out diode cmp_a swaldo_strongarm
 
 * Pass device, Miller network and output
-xpass vin gate vout rep cal_n swaldo_pass
-xcomp vss gate vout rep cx swaldo_comp
+xpass vin gate vout rep cal_n b boost boost_dac swaldo_pass
+xcomp vss gate vout rep cx b swaldo_comp
 xdiv vout fb vss swaldo_divider
 xcout vout vss swaldo_cout
 

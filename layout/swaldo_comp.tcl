@@ -124,6 +124,7 @@ pin gate m4 2 2.0 93.9 12.0 94.6
 pin vout m2 3 102.5 25.8 104.0 26.7
 pin rep m2 4 123.56 25.8 125.06 26.7
 pin x m2 5 102.8 16.3 104.3 17.2
+pin b m2 6 119.26 12.0 119.66 13.0
 
 # Write the GDS
 puts "swaldo_comp: writing build/gds/swaldo_comp.gds"

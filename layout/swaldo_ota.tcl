@@ -89,8 +89,9 @@ set row1 13.5
 set row2 0.0
 set tail_row -9.0
 set mirror_row 33.5
+set mirror_l 3
 set ring_x 23.0
-set well_x 30.85
+set well_x [expr {13 * ($mirror_l + 0.29) + 1.08}]
 
 # Place the input pair, ABBA over BAAB, with a dummy at each row end
 # Each dummy has its gate and both sides on vss, so that LVS drops it as shorted.
@@ -103,7 +104,7 @@ foreach {name x y} [list dummy_top_left -$dummy_x $row1 dummy_top_right $dummy_x
 }
 
 # Place the mirror, 12 fingers of 20 um each and one vin dummy finger at each end
-place sky130_fd_pr__pfet_01v8_lvt mirror 0 $mirror_row w 20 l 2 nf 26 guard 0
+place sky130_fd_pr__pfet_01v8_lvt mirror 0 $mirror_row w 20 l $mirror_l nf 26 guard 0
 
 # Place the tail, its reference unit and a dummy at each end in one row
 # The dummy beside the reference shares its drain, so it has all three terminals on ib
@@ -191,7 +192,7 @@ foreach x [list [lindex $c 3] [lindex $c 5]] {
 # Wire the mirror with vin on top, out in the middle and diode below, drains in ABBA order
 set c {}
 for {set k 0} {$k <= 26} {incr k} {
-    lappend c [contact 0 2 26 $k]
+    lappend c [contact 0 $mirror_l 26 $k]
 }
 set vin_contacts [list -$well_x $well_x]
 for {set k 1} {$k <= 25} {incr k 2} {
@@ -204,10 +205,10 @@ track [lmap k {2 8 10 16 18 24} {lindex $c $k}] [expr {$mirror_row - 5.2}]
 # Join the mirror's gates below the fingers and take them up to the diode track
 set f {}
 for {set k 0} {$k < 26} {incr k} {
-    lappend f [finger 0 2 26 $k]
+    lappend f [finger 0 $mirror_l 26 $k]
 }
 set bar_y [expr {$mirror_row - 10.6}]
-rect m1 [expr {[lindex $f 1] - 0.98}] $bar_y [expr {[lindex $f 24] + 0.98}] [expr {$mirror_row - 10.205}]
+rect m1 [expr {[lindex $f 1] - $mirror_l / 2.0 + 0.02}] $bar_y [expr {[lindex $f 24] + $mirror_l / 2.0 - 0.02}] [expr {$mirror_row - 10.205}]
 foreach x [list [lindex $f 6] [lindex $f 19]] {
     rect m2 [expr {$x - 0.2}] $bar_y [expr {$x + 0.2}] [expr {$mirror_row - 5.2}]
     rect via1 [expr {$x - 0.13}] [expr {$bar_y + 0.065}] [expr {$x + 0.13}] [expr {$bar_y + 0.325}]
@@ -276,6 +277,7 @@ pin inp m2 4 -1 $inp_y 1 [expr {$inp_y + 0.4}]
 pin inn m1 5 -1 $inn_y 1 [expr {$inn_y + 0.4}]
 pin out m3 6 [expr {$out_x - 0.4}] [expr {$mirror_row - 3}] [expr {$out_x + 0.4}] [expr {$mirror_row - 2}]
 pin diode m3 7 [expr {$diode_x - 0.4}] [expr {$mirror_row - 8}] [expr {$diode_x + 0.4}] [expr {$mirror_row - 7}]
+pin tail m3 8 -0.4 [expr {$tail_row + 3}] 0.4 [expr {$tail_row + 4}]
 
 # Write the GDS
 select top cell

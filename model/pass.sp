@@ -4,8 +4,8 @@
 
 * Pass device with its Miller network, vout held, at 50 uA
 vsupl vinl 0 {vdd}
-xpassl vinl gatel voutpl repl vinl swaldo_pass
-xcompl 0 gatel voutcl repl xl swaldo_comp
+xpassl vinl gatel voutpl repl vinl bl 0 0 swaldo_pass
+xcompl 0 gatel voutcl repl xl bl swaldo_comp
 vsensel voutpl voutl 0
 vsensecl voutcl voutl 0
 voutl voutl 0 1.30
@@ -14,8 +14,8 @@ ixl voutl xl 0
 
 * The same at 5 mA
 vsuph vinh 0 {vdd}
-xpassh vinh gateh voutph reph vinh swaldo_pass
-xcomph 0 gateh voutch reph xh swaldo_comp
+xpassh vinh gateh voutph reph vinh bh 0 0 swaldo_pass
+xcomph 0 gateh voutch reph xh bh swaldo_comp
 vsenseh voutph vouth 0
 vsensech voutch vouth 0
 vouth vouth 0 1.30
