@@ -248,16 +248,30 @@ def startup_figures(folder, vdd):
     return figures
 
 
+def load_label(load):
+    """A plateau's load as a figure name, 3e-4 A as 0p3ma."""
+    return f"{load * 1e3:g}ma".replace(".", "p")
+
+
 def trim_figures(folder, vdd):
     cases = sorted(folder.glob("trim_*.case"))
     runs = []
     for path in cases:
         case, table = read_case(path), read_table(path.with_suffix(".txt"))
         stop = need(case, "stop", path.name)
+        light = case.get("light", stop)
         time = column(table, "time", path.name)
+        vout = column(table, "v(vout)", path.name)
+
+        # Each load plateau is read over its last microsecond
+        plateaus, index = {}, 1
+        while f"load{index}" in case:
+            end = need(case, f"end{index}", path.name)
+            plateaus[case[f"load{index}"]] = average(time, vout, end - 1e-6, end)
+            index += 1
         runs.append({"skew": need(case, "skew", path.name), "shift": case.get("shift", 0), "late": case.get("late", 0),
-                     "vout": average(time, column(table, "v(vout)", path.name), stop - 2e-6, stop),
-                     "code": code(table, stop, vdd / 2, path.name)})
+                     "vout": average(time, vout, light - 2e-6, light), "plateaus": plateaus,
+                     "code": code(table, light, vdd / 2, path.name)})
 
     # Runs with the comparator as drawn and the reference on time
     plain = [run for run in runs if run["shift"] == 0 and not run["late"]]
@@ -273,6 +287,15 @@ def trim_figures(folder, vdd):
     clipped = {low["code"], high["code"]} & {0, 63}
     step = math.nan if clipped or codes == 0 else abs(high["skew"] - low["skew"]) * 1000 / abs(codes)
     figures += [("trim_step_mv", step), ("trim_range_mv", step * 63 / 2)]
+
+    # Skewed runs at the heavier loads, each against the run as drawn at the same load
+    for run in skewed:
+        if not run["plateaus"]:
+            continue
+        if sorted(run["plateaus"]) != sorted(drawn[0]["plateaus"]):
+            raise FigureError(f"the run at skew {run['skew']:g} V and the run as drawn have different load plateaus")
+        for load, level in sorted(run["plateaus"].items()):
+            figures.append((f"skew_{load_label(load)}_mv", abs(level - drawn[0]["plateaus"][load]) * 1000))
 
     # Comparator offset and a late reference, each against the plain run at the same skew
     def against(run):

@@ -2,13 +2,14 @@
 .include ../cells/swaldo_core.spice
 .include controller.inc
 
-.param skew=0 late=0
+.param skew=0 late=0 steps=0
 
 * Supply, reference, clock and enable
-* The late reference ramps from 3 to 9 us, after en. Each run lasts 40 us after en or more.
+* The late reference jumps to 0.6 vref at 3.5 us and ramps to vref at 33.5 us, so that it is still rising
+* while the first search runs at every corner.
 vsupply vsup 0 {vdd}
 rsupply vsup vin 0.1
-vreference vrs 0 pwl(0 {late ? 0 : vref} 3u {late ? 0 : vref} 9u {vref})
+vreference vrs 0 pwl(0 {late ? 0 : vref} 3u {late ? 0 : vref} 3.5u {late ? 0.6*vref : vref} 33.5u {vref})
 rreference vrs vref 1k
 vclock clks 0 pulse(0 {vdd} 0 3n 3n 247n 500n)
 rclock clks clk 100
@@ -22,24 +23,36 @@ xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb sel i
 vskew inp sel dc {skew}
 rload vout 0 26k
 
+* Plateaus at 0.3, 1 and 5 mA from 24 us in the stepped runs
+iload vout 0 pwl(0 0 24u 0 24.2u {steps ? 0.25m : 0} 28u {steps ? 0.25m : 0} 28.2u {steps ? 0.95m : 0}
++ 32u {steps ? 0.95m : 0} 32.2u {steps ? 4.95m : 0} 36u {steps ? 4.95m : 0})
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Power up as drawn and with the input skewed 5 mV either way
-* Then, skewed +5 mV, with the comparator's input device 3 sigma off each way, and with the reference late
-* The comparator's offset is 12 mV rms in 20 mismatch samples of the strongarm bench at tt, so 3 sigma is 36 mV.
+* Power up as drawn and skewed +5 mV, each stepping through the load plateaus after calibration
+* Then skewed -8 mV, skewed +5 mV with the comparator's input device 3 sigma off each way, and skewed
+* -8 mV with the reference late. The comparator's offset is 12 mV rms in 20 mismatch samples of the
+* strongarm bench at tt, so 3 sigma is 36 mV.
 foreach run 0 1 2 3 4 5
   set skew = 5e-3
   set shift = 0
   set late = 0
-  set stop = 41e-6
+  set steps = 0
+  set stop = 24e-6
   if $run = 0
     set skew = 0
+    set steps = 1
+    set stop = 36e-6
+  end
+  if $run = 1
+    set steps = 1
+    set stop = 36e-6
   end
   if $run = 2
-    set skew = -5e-3
+    set skew = -8e-3
   end
   if $run = 3
     set shift = 1
@@ -48,19 +61,25 @@ foreach run 0 1 2 3 4 5
     set shift = -1
   end
   if $run = 5
+    set skew = -8e-3
     set late = 1
-    set stop = 50e-6
+    set stop = 56e-6
   end
   alterparam skew = $skew
   alterparam late = $late
+  alterparam steps = $steps
   reset
   let base = @m.xcore.xsa.xinp.msky130_fd_pr__nfet_01v8_lvt[delvto]
   let moved = base + $shift*36e-3
   alter @m.xcore.xsa.xinp.msky130_fd_pr__nfet_01v8_lvt[delvto] = moved
   save v(vout) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-  echo "trim: run $run, skew $skew V, comparator shifted $shift sigma, late reference $late"
+  echo "trim: run $run, skew $skew V, comparator shifted $shift sigma, late reference $late, load steps $steps"
   tran 5n $stop
-  echo "skew $skew shift $shift late $late stop $stop" > trim_{$run}.case
+  if $steps = 1
+    echo "skew $skew light 24e-6 load1 3e-4 end1 28e-6 load2 1e-3 end2 32e-6 load3 5e-3 end3 36e-6 stop $stop" > trim_{$run}.case
+  else
+    echo "skew $skew shift $shift late $late stop $stop" > trim_{$run}.case
+  end
   wrdata trim_{$run}.txt v(vout) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
   destroy all
 end

@@ -285,6 +285,39 @@ class TrimTests(unittest.TestCase):
         self.assertAlmostEqual(found["late_reference_mv"], 0.8, delta=1e-6)
         self.assertAlmostEqual(found["trim_skew_mv"], 0.5, delta=1e-6)
 
+    def stepped_run(self, folder, name, skew, levels, code, loads="load1 3e-4 end1 24e-6 load2 1e-3 end2 28e-6 load3 5e-3 end3 32e-6"):
+        """A run at 50 uA until 20 us, then three plateaus, each with a 10 mV transient in its first microsecond."""
+        time = [index * 100e-9 for index in range(321)]
+        vout = []
+        for moment in time:
+            plateau = min(3, max(0, int((moment - 20e-6) // 4e-6) + 1)) if moment >= 20e-6 else 0
+            start = 20e-6 + 4e-6 * (plateau - 1)
+            kick = 0.01 if plateau and moment - start < 1e-6 else 0.0
+            vout.append(levels[plateau] - kick)
+        write_table(folder / f"trim_{name}.txt", {"time": time, "v(vout)": vout, **bits(code, len(time))})
+        (folder / f"trim_{name}.case").write_text(f"skew {skew} light 20e-6 {loads} stop 32e-6\n")
+
+    def test_load_plateaus_against_the_run_as_drawn(self):
+        folder = self.make_runs({"-8e-3": (1.3005, 57)})
+        self.stepped_run(folder, "0", 0, (1.3010, 1.3000, 1.2990, 1.2970), 31)
+        self.stepped_run(folder, "5e-3", 5e-3, (1.3012, 1.3003, 1.2998, 1.2982), 47)
+        found = dict(figures.trim_figures(folder, VDD))
+        self.assertAlmostEqual(found["skew_0p3ma_mv"], 0.3, delta=1e-6)
+        self.assertAlmostEqual(found["skew_1ma_mv"], 0.8, delta=1e-6)
+        self.assertAlmostEqual(found["skew_5ma_mv"], 1.2, delta=1e-6)
+        self.assertAlmostEqual(found["trim_skew_mv"], 0.5, delta=1e-6)
+        self.assertAlmostEqual(found["trim_step_mv"], 13 / 10, delta=1e-9)
+
+    def test_plateaus_that_differ_fail(self):
+        folder = self.make_runs({"-8e-3": (1.3005, 57)})
+        self.stepped_run(folder, "0", 0, (1.3010, 1.3000, 1.2990, 1.2970), 31)
+        self.stepped_run(folder, "5e-3", 5e-3, (1.3012, 1.3003, 1.2998, 1.2982), 47, loads="load1 3e-4 end1 24e-6 load2 2e-3 end2 28e-6")
+        with self.assertRaises(figures.FigureError):
+            figures.trim_figures(folder, VDD)
+
+    def test_load_labels(self):
+        self.assertEqual([figures.load_label(load) for load in (3e-4, 1e-3, 5e-3)], ["0p3ma", "1ma", "5ma"])
+
     def test_missing_run_as_drawn_fails(self):
         folder = self.make_runs({"1e-3": (1.3, 31), "5e-3": (1.3, 47), "-5e-3": (1.3, 15)})
         with self.assertRaises(figures.FigureError):
