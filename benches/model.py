@@ -107,19 +107,25 @@ def main():
     with open(os.path.join(folder, "gates.spice"), "w") as gates:
         gates.write(f".param gate_light={passive['gate_light']:.6g} gate_heavy={passive['gate_heavy']:.6g}\n")
     amplifier = run_deck("ota.sp", folder, [
-        "tail_heavy", "mid_heavy", "zero_heavy", "full_heavy", "gm1_heavy", "go_light", "go_heavy",
+        "tail_calibrating", "tail_light", "tail_heavy", "mid_heavy", "zero_calibrating", "full_calibrating",
+        "zero_heavy", "full_heavy", "gm1_calibrating", "gm1_light", "gm1_heavy", "go_light", "go_heavy",
         "gsup_light", "gsup_heavy"])
 
     # Write the model's parameters
+    # The tail grows by BOOST for each ampere through the pass device, from I0 with the pass device off
     parameters = {
-        "GM1": amplifier["gm1_heavy"],
+        "GM1": amplifier["gm1_calibrating"],
+        "GM1_HEAVY": amplifier["gm1_heavy"],
         "GO_LIGHT": amplifier["go_light"],
         "GO_HEAVY": amplifier["go_heavy"],
         "GSUP_LIGHT": amplifier["gsup_light"],
         "GSUP_HEAVY": amplifier["gsup_heavy"],
-        "I_TAIL": amplifier["tail_heavy"],
+        "I0": amplifier["tail_calibrating"],
+        "BOOST": (amplifier["tail_heavy"] - amplifier["tail_light"]) / (HEAVY - LIGHT),
         "VOS": -amplifier["mid_heavy"] / amplifier["gm1_heavy"],
-        "TRIM_STEP": (amplifier["full_heavy"] - amplifier["zero_heavy"]) / (63 * amplifier["gm1_heavy"]),
+        "TRIM_STEP": (amplifier["full_calibrating"] - amplifier["zero_calibrating"])
+                     / (63 * amplifier["gm1_calibrating"]),
+        "TRIM_STEP_HEAVY": (amplifier["full_heavy"] - amplifier["zero_heavy"]) / (63 * amplifier["gm1_heavy"]),
         "I_LIGHT": LIGHT,
         "I_HEAVY": HEAVY,
         "VSG_HEAVY": vdd - passive["gate_heavy"],
@@ -140,7 +146,7 @@ def main():
         "VIN_RUN": vdd,
     }
     for name, value in parameters.items():
-        if not math.isfinite(value) or (value <= 0 and name not in ("VOS",)):
+        if not math.isfinite(value) or value < 0 or (value == 0 and name not in ("VOS", "BOOST")):
             fail(f"parameter {name} = {value} is not usable")
     with open(os.path.join(folder, "model_params.svh"), "w") as out:
         out.write("// Written by benches/model.py from this run's block simulations\n")

@@ -2,19 +2,21 @@
 
 `timescale 1ns / 1ps
 
-// The default parameters are the block runs of the model bench at tt, drawn
-// blocks extracted, as doc/plots/curves.py ran it at commit cfcd1b1. The
-// bench itself passes each corner's own values.
+// The defaults are typical values. The model bench passes each corner's own,
+// from its block runs.
 module swaldo_model #(
     // Error amplifier, with its output held at the gate for 50 uA and 5 mA
-    parameter real GM1        = 467.3e-6,  // S
+    parameter real GM1        = 372.0e-6,  // S, at I0
+    parameter real GM1_HEAVY  = 1214e-6,   // S, at the tail for 5 mA
     parameter real GO_LIGHT   = 6.165e-6,  // S
     parameter real GO_HEAVY   = 4.734e-6,  // S
     parameter real GSUP_LIGHT = 6.119e-6,  // S, output current per volt of vin
     parameter real GSUP_HEAVY = 4.649e-6,  // S
-    parameter real I_TAIL     = 60.57e-6,  // A
-    parameter real VOS        = -1.845e-3, // V, at mid-scale
-    parameter real TRIM_STEP  = 0.3852e-3, // V for one code
+    parameter real I0         = 42.0e-6,   // A, tail with the boost off
+    parameter real BOOST      = 0.0537,    // tail current per ampere of pass current
+    parameter real VOS        = -1.845e-3, // V, at mid-scale and 5 mA
+    parameter real TRIM_STEP  = 0.33e-3,   // V for one code, calibrating
+    parameter real TRIM_STEP_HEAVY = 0.36e-3, // V for one code at 5 mA
 
     // Pass device at 50 uA and 5 mA
     parameter real I_LIGHT    = 50e-6,     // A
@@ -83,6 +85,8 @@ module swaldo_model #(
     real gm_exponent;
     real gds_exponent;
     real rz_exponent;
+    real gm1_exponent;
+    real dac_boost;
     real vg_run;
 
     initial begin
@@ -91,6 +95,11 @@ module swaldo_model #(
         gds_exponent = $ln(GDS_HEAVY / GDS_LIGHT) / $ln(I_HEAVY / I_LIGHT);
         rz_exponent  = $ln(RZ_LIGHT / RZ_HEAVY) / $ln(I_HEAVY / I_LIGHT);
         vg_run       = VIN_RUN - VSG_HEAVY;
+
+        // gm1 follows the tail as a power law, and the DAC unit as a line in the pass current
+        gm1_exponent = (BOOST * I_HEAVY > 0.05 * I0)
+                     ? $ln(GM1_HEAVY / GM1) / $ln(1.0 + BOOST * I_HEAVY / I0) : 1.0;
+        dac_boost    = (TRIM_STEP_HEAVY * GM1_HEAVY / (TRIM_STEP * GM1) - 1.0) / I_HEAVY;
 
         // Keep the square-to-exponential law defined
         if (gm_exponent > 0.99)
@@ -111,9 +120,24 @@ module swaldo_model #(
         .ready   (ready)
     );
 
+    // Error amplifier's tail, gm1 and trim step at a pass current
+    function automatic real tail(input real ipass);
+        return I0 + BOOST * ipass;
+    endfunction
+
+    function automatic real gm1(input real ipass);
+        return GM1 * (tail(ipass) / I0) ** gm1_exponent;
+    endfunction
+
+    function automatic real step_at(input real ipass);
+        return TRIM_STEP * (1.0 + dac_boost * ipass) * GM1 / gm1(ipass);
+    endfunction
+
     // Offset at the amplifier's input with the present code
+    real ipass_now = 0.0;
+
     function automatic real offset(input logic [5:0] code);
-        return vos + TRIM_STEP * (real'(code) - 32.0);
+        return vos + step_at(ipass_now) * (real'(code) - 32.0);
     endfunction
 
     // Comparator: the amplifier output rises above the diode node when
@@ -135,7 +159,7 @@ module swaldo_model #(
     always #(STEP) begin : step
         real dt, dvin, load, weight;
         real cgs, cgd, go, gsup, rz;
-        real isat, gds, ipass, iota, iz, igate, iout, iload_now;
+        real isat, gds, ipass, itail, iota, iz, igate, iout, iload_now;
         real qgate, qout, det, dvgate, dvout;
 
         dt = STEP * 1e-9;
@@ -172,12 +196,14 @@ module swaldo_model #(
         // Rz follows I(Mp)/N through the replica
         rz = RZ_HEAVY * (load / I_HEAVY) ** (-rz_exponent);
 
-        // Error amplifier into the gate, or S2 while calibrating
+        // Error amplifier into the gate, or S2 while calibrating or in reset
+        ipass_now = ipass;
+        itail = tail(ipass);
         iota = 0.0;
         if (bias_up)
-            iota = I_TAIL * $tanh(GM1 * (BETA * vout - vref + offset(trim)) / I_TAIL)
+            iota = itail * $tanh(gm1(ipass) * (BETA * vout - vref + offset(trim)) / itail)
                  - go * (vgate - vg_run) + gsup * (vin - VIN_RUN);
-        igate = cal ? (vin - vgate) / R_S2 : iota;
+        igate = (cal === 1'b0) ? iota : (vin - vgate) / R_S2;
 
         // Miller branch from the gate through Cc and Rz to vout
         iz = (vgate - vcc - vout) / rz;
