@@ -146,8 +146,10 @@ def main():
         "VIN_RUN": vdd,
     }
     for name, value in parameters.items():
-        if not math.isfinite(value) or value < 0 or (value == 0 and name not in ("VOS", "BOOST")):
+        if not math.isfinite(value) or (value <= 0 and name not in ("VOS", "BOOST")):
             fail(f"parameter {name} = {value} is not usable")
+    if parameters["I0"] + parameters["BOOST"] * HEAVY <= 0:
+        fail("the tail at 5 mA comes out negative")
     with open(os.path.join(folder, "model_params.svh"), "w") as out:
         out.write("// Written by benches/model.py from this run's block simulations\n")
         out.write(",\n".join(f"        .{name}({value:.6e})" for name, value in parameters.items()) + "\n")
