@@ -16,8 +16,8 @@ ven en_source 0 pwl(0 0 1.13u 0 1.133u {vdd} 5.13u {vdd} 5.133u 0 6.13u 0 6.133u
 ren en_source en 1k
 cen en 0 5f                                       $ wire load estimate and input pin
 
-* Drop bias_ok for 1 us once the second search is done
-vok ok_source 0 pwl(0 0 0.3u 0 0.303u {vdd} 19.23u {vdd} 19.233u 0 20.23u 0 20.233u {vdd})
+* Drop bias_ok for 1 us once the restarted calibration is done
+vok ok_source 0 pwl(0 0 0.3u 0 0.303u {vdd} 23.23u {vdd} 23.233u 0 24.23u 0 24.233u {vdd})
 rok ok_source ok_a 1k
 cok ok_a 0 5f                                     $ wire load estimate
 xbok ok_a 0 0 vin vin bias_ok sky130_fd_sc_hd__buf_1
@@ -68,9 +68,9 @@ cready_h ready_h 0 10f                            $ test pin wire, estimate
 
 * Stand in for the comparator and its SR latch
 * Decide high whenever the buffered code is above 19, and hold the decision
-* from one rising strobe to the next. The search then lands on 19 (010011)
-* through decisions 1 0 1 1 0 0 from the MSB down, and the checks decide low
-* at 19 and high at 20, so the code stands after one search.
+* from one rising strobe to the next. Each search then lands on 19 (010011)
+* through decisions 1 0 1 1 0 0 from the MSB down, so the second search agrees
+* with the first and the controller stops after two.
 bdecide decide 0 v = {vdd} * ((v(d5)*32 + v(d4)*16 + v(d3)*8 + v(d2)*4 + v(d1)*2 + v(d0)) > 19.5 * {vdd})
 ain_cmp [decide strobe_h] [decide_d strobe_h_d] to_bench_logic
 alatch decide_d strobe_h_d null null cmp_latch_d null decision_latch
@@ -86,10 +86,10 @@ ccmp cmp 0 5f                                     $ wire load estimate and input
 .control
 set num_threads=1
 save v(en) v(bias_ok) v(ready_h) v(strobe_h) v(cal_h) v(eq_h) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-echo "ctrl: running 34 us with the controller in d_cosim"
-tran 20n 34u
+echo "ctrl: running 42 us with the controller in d_cosim"
+tran 20n 42u
 
-* Time the first search after the restart
+* Time each calibration after its restart
 meas tran en_restart when v(en)=$&vhalf rise=2
 meas tran ready_first when v(ready_h)=$&vhalf rise=1
 meas tran ok_restart when v(bias_ok)=$&vhalf rise=2
@@ -97,13 +97,13 @@ meas tran ready_second when v(ready_h)=$&vhalf rise=2
 let ready_us = (ready_first - en_restart) * 1e6
 let rerun_us = (ready_second - ok_restart) * 1e6
 
-* Read the code in reset, after the first search and at the end
+* Read the code in reset, after the first calibration and at the end
 let code = (v(d5) gt vhalf)*32 + (v(d4) gt vhalf)*16 + (v(d3) gt vhalf)*8 + (v(d2) gt vhalf)*4 + (v(d1) gt vhalf)*2 + (v(d0) gt vhalf)
 meas tran start_cal min v(cal_h) from=0 to=1u
 meas tran reset_code find code at=6u
 meas tran reset_cal find v(cal_h) at=6u
 meas tran reset_eq find v(eq_h) at=6u
-meas tran trim_code find code at=18u
+meas tran trim_code find code at=22u
 let rerun_code = code[length(code) - 1]
 
 * Count strobe pulses from the restart to ready

@@ -5,7 +5,7 @@
 module swaldo_ctrl_reset_tb;
 
     localparam int HOLD_CLOCKS = 10;      // clocks held in reset
-    localparam int RUN_CLOCKS  = 22 + 12; // a whole search and beyond
+    localparam int RUN_CLOCKS  = 30 + 12; // two searches and beyond
     localparam real RUN_LIMIT  = 200000.0; // ns
 
     logic clk = 1'b0;

@@ -10,12 +10,12 @@ module swaldo_ctrl_tb;
     localparam real VIN_DIP = 1.40;   // V, under the supply monitor's falling trip
 
     // Rising clock edges from the release of en & bias_ok: two in the reset
-    // synchroniser and four settling, then for each search a trial and an
-    // integration for each of the six bits, the found code and the code above
+    // synchroniser and four settling, then a trial and an integration for
+    // each of the six bits of every search
     localparam int SETTLE_CLOCKS = 2 + 4;
-    localparam int SEARCH_LENGTH = 2 * (6 + 2);
+    localparam int SEARCH_LENGTH = 2 * 6;
+    localparam int SEARCHES_MIN  = 2;
     localparam int SEARCHES_MAX  = 4;
-    localparam int SEARCH_CLOCKS = SETTLE_CLOCKS + SEARCH_LENGTH;
 
     localparam real READY_LIMIT   = 60000.0;  // ns, from a case's start to ready
     localparam real SETTLE_TIME   = 5000.0;   // ns, from ready to the vout check
@@ -58,7 +58,7 @@ module swaldo_ctrl_tb;
     // Case state, with the code each search of the case must find
     string      case_name = "power_up";
     logic [5:0] search_codes [SEARCHES_MAX];
-    int         searches = 1;
+    int         searches = SEARCHES_MIN;
     int         clocks = 0;
     bit         settled = 1'b0;
     int         mismatches = 0;
@@ -103,11 +103,6 @@ module swaldo_ctrl_tb;
         return code;
     endfunction
 
-    // Whether a found code passes both checks at a given offset
-    function automatic bit stands(input logic [5:0] code, input real vos);
-        return (code == 6'd0 || offset(vos, code) <= 0.0) && (code == 6'd63 || offset(vos, code + 1) > 0.0);
-    endfunction
-
     function automatic logic [5:0] expected();
         return search_codes[searches - 1];
     endfunction
@@ -116,24 +111,26 @@ module swaldo_ctrl_tb;
         return SETTLE_CLOCKS + SEARCH_LENGTH * searches;
     endfunction
 
+    // Check that each of a case's first searches finds a new code, as the
+    // case needs for the controller to search again
+    function automatic void check_codes_differ(input int count);
+        for (int index = 1; index < count; index++)
+            if (search_codes[index] == search_codes[index - 1])
+                note($sformatf("searches %0d and %0d both find %0d, so the controller stops early",
+                               index, index + 1, search_codes[index]));
+    endfunction
+
     // Trial code after a given number of clocks
     function automatic logic [5:0] trial(input int count);
         logic [5:0] code;
-        int step;
         int position;
         if (count < SETTLE_CLOCKS)
             return 6'd0;
         if (count >= ready_clock())
             return expected();
         code = search_codes[(count - SETTLE_CLOCKS) / SEARCH_LENGTH];
-        step = (count - SETTLE_CLOCKS) % SEARCH_LENGTH / 2;
-        if (step < 6) begin
-            position = 5 - step;
-            return (code & (6'h3f << (position + 1))) | (6'd1 << position);
-        end
-        if (step == 6 || code == 6'd63)
-            return code;
-        return code + 6'd1;
+        position = 5 - (count - SETTLE_CLOCKS) % SEARCH_LENGTH / 2;
+        return (code & (6'h3f << (position + 1))) | (6'd1 << position);
     endfunction
 
     // Clocks that carry an eq pulse, and those that carry a strobe
@@ -217,7 +214,8 @@ module swaldo_ctrl_tb;
 
     task automatic expect_code(input logic [5:0] code);
         search_codes[0] = code;
-        searches = 1;
+        search_codes[1] = code;
+        searches = SEARCHES_MIN;
     endtask
 
     task automatic start_case(input string name, input real vos, input logic [5:0] code);
@@ -247,15 +245,15 @@ module swaldo_ctrl_tb;
         regulator.vos = vos;
     endtask
 
-    // Move the offset halfway through the first search. The code found fails
-    // a check, and a second search finds the one for the new offset.
+    // Move the offset halfway through the first search. The second search
+    // disagrees with it, and a third agrees with the second.
     task automatic settle_offset(input string name, input int first, input int second);
         start_case(name, placing(first), first);
         search_codes[0] = search(placing(first), placing(second));
         search_codes[1] = second;
-        searches = 2;
-        if (stands(search_codes[0], placing(second)))
-            note($sformatf("code %0d of the first search stands, so no second search is due", search_codes[0]));
+        search_codes[2] = second;
+        searches = 3;
+        check_codes_differ(2);
         move_offset(0, placing(second));
         finish_case();
     endtask
@@ -323,7 +321,6 @@ module swaldo_ctrl_tb;
 
     task automatic finish_case();
         real vout_expected;
-        string searched;
         wait_ready();
         if (ready === 1'b1) begin
             settled = 1'b1;
@@ -341,11 +338,9 @@ module swaldo_ctrl_tb;
             $display("FAIL %s: %s (%0d mismatches, code expected %0d, saw %0d)", case_name, first_mismatch,
                      mismatches, expected(), trim);
         end else begin
-            searched = "";
-            if (searches > 1)
-                searched = $sformatf(" after %0d searches", searches);
-            $display("logic: %s found code %0d%s, vout %0.4f V, %0.2f mV from the ideal", case_name, trim,
-                     searched, vout, (vout - (vref - offset(regulator.vos, trim)) / regulator.BETA) * 1e3);
+            $display("logic: %s found code %0d after %0d searches, vout %0.4f V, %0.2f mV from the ideal",
+                     case_name, trim, searches, vout,
+                     (vout - (vref - offset(regulator.vos, trim)) / regulator.BETA) * 1e3);
         end
         settled = 1'b0;
     endtask
@@ -354,7 +349,7 @@ module swaldo_ctrl_tb;
         real vos;
 
         $display("logic: trim step %0.4f mV, beta %0.4f, %0d clocks from release to ready, %0d with %0d searches",
-                 regulator.TRIM_STEP * 1e3, regulator.BETA, SEARCH_CLOCKS,
+                 regulator.TRIM_STEP * 1e3, regulator.BETA, SETTLE_CLOCKS + SEARCH_LENGTH * SEARCHES_MIN,
                  SETTLE_CLOCKS + SEARCH_LENGTH * SEARCHES_MAX, SEARCHES_MAX);
 
         // Ramp the rail once the first clock edge has reset the controller.
@@ -448,15 +443,13 @@ module swaldo_ctrl_tb;
         settle_offset("offset_settling_up", 20, 29);
         settle_offset("offset_settling_down", 42, 21);
 
-        // Move the offset down during every search. The found code fails its
-        // check every time, and the fourth search's code is kept.
+        // Move the offset down during every search. No two searches in a row
+        // agree, and the fourth search's code is kept.
         start_case("offset_drifting", placing(50), 50);
         searches = SEARCHES_MAX;
-        for (int index = 0; index < SEARCHES_MAX; index++) begin
+        for (int index = 0; index < SEARCHES_MAX; index++)
             search_codes[index] = search(placing(50 - 8 * index), placing(42 - 8 * index));
-            if (stands(search_codes[index], placing(42 - 8 * index)))
-                note($sformatf("code %0d of search %0d stands", search_codes[index], index + 1));
-        end
+        check_codes_differ(SEARCHES_MAX);
         for (int index = 0; index < SEARCHES_MAX; index++)
             move_offset(index, placing(42 - 8 * index));
         finish_case();
