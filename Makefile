@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
-BLOCK_BENCHES := bias ota dac calsw strongarm
+BLOCK_BENCHES := bias pass ota dac calsw strongarm
 
 .PHONY: all startup check test blocks accuracy-100 crossings
 

@@ -7,10 +7,10 @@ import statistics
 import subprocess
 import sys
 
-CORNERS = ["ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SAMPLES = 100
 NAMES = ("vout_error_mv", "untrimmed_error_mv", "trim_code")
-RULE = "======== ======= ========== ========== ========== ============ ============ ============ ==========="
+RULE = "======== ======= ========== ========== ========== ========== ============ ============ ============ ==========="
 
 
 def run(corner, build):
@@ -52,8 +52,9 @@ def main():
              "with the drawn blocks extracted). The trimmed error is the worst of four plateaus after calibration, the untrimmed error "
              "the worst of four with the code forced to mid-scale.", "",
              RULE,
-             "Corner   Samples Trimmed    Trimmed    Trimmed    Untrimmed    Untrimmed    Untrimmed    Codes",
-             "                 mean (mV)  sigma (mV) worst (mV) mean (mV)    sigma (mV)   worst (mV)",
+             "Corner   Samples Trimmed    Trimmed    Trimmed    Trimmed    Untrimmed    Untrimmed    Untrimmed    Codes",
+             "                 mean (mV)  sigma (mV) mean + 3   worst (mV) mean (mV)    sigma (mV)   worst (mV)",
+             "                                       sigma (mV)",
              RULE]
     for corner, (samples, missing) in results.items():
         if len(samples) < 2:
@@ -62,7 +63,8 @@ def main():
         trimmed = summary([sample["vout_error_mv"] for sample in samples])
         untrimmed = summary([sample["untrimmed_error_mv"] for sample in samples])
         codes = [int(sample["trim_code"]) for sample in samples]
-        lines.append(f"{corner:<8} {len(samples):<7} {trimmed[0]:<10.2f} {trimmed[1]:<10.2f} {trimmed[2]:<10.2f} "
+        lines.append(f"{corner:<8} {len(samples):<7} {trimmed[0]:<10.2f} {trimmed[1]:<10.2f} "
+                     f"{trimmed[0] + 3 * trimmed[1]:<10.2f} {trimmed[2]:<10.2f} "
                      f"{untrimmed[0]:<12.2f} {untrimmed[1]:<12.2f} {untrimmed[2]:<12.2f} {min(codes)} to {max(codes)}")
     lines.append(RULE)
     for corner, (samples, missing) in results.items():
@@ -76,7 +78,7 @@ def main():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(8, 3), sharey=True)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(12, 3), sharey=True)
     for axis, (corner, (samples, _)) in zip(axes, results.items()):
         axis.hist([sample["untrimmed_error_mv"] for sample in samples], bins=20, range=(0, 12), alpha=0.6, label="mid-scale")
         axis.hist([sample["vout_error_mv"] for sample in samples], bins=20, range=(0, 12), alpha=0.8, label="trimmed")

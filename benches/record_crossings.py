@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 CONFIG = "runs/crossings.toml"
-BENCHES = ["startup", "loop", "psrr", "loadstep", "trim", "bias", "ota", "dac", "calsw", "strongarm"]
+BENCHES = ["startup", "loop", "psrr", "loadstep", "trim", "bias", "pass", "ota", "dac", "calsw", "strongarm"]
 
 # Corner, then supply and temperature where they differ from the corner's own
 POINTS = [
