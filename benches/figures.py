@@ -233,9 +233,11 @@ def startup_figures(folder, vdd):
         settle = math.nan if ready_at is None else (max(ready_at, settled, start) - start) * 1e6
         figures += [("vout_error_mv", abs(final - TARGET) * 1000), ("settle_us", settle),
                     ("peak_mv", max(vout) * 1000), ("trim_code", code(table, stop, vdd / 2, path.name))]
-        if case.get("ground"):
-            supply = average(time, column(table, "i(vsupply)", path.name), stop - 2e-6, stop)
-            figures.append(("ground_ua", (-supply - final / need(case, "rload", path.name)) * 1e6))
+        # Ground current, the load excluded, at 50 uA (the row's case) or at 5 mA
+        for key, name in (("ground", "ground_ua"), ("heavy_ground", "ground_heavy_ua")):
+            if case.get(key):
+                supply = average(time, column(table, "i(vsupply)", path.name), stop - 2e-6, stop)
+                figures.append((name, (-supply - final / need(case, "rload", path.name)) * 1e6))
         # Current from the reference while the rail is still below 0.4 V, and its peak over the ramp
         if case.get("ramp"):
             ramp_end = need(case, "ramp", path.name)

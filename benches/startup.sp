@@ -39,7 +39,7 @@ foreach case 1 2 3
     alterparam rload=260
     alterparam ramp=0
     set stop = 41u
-    echo "stop 41e-6 rload 260" > startup_{$case}.case
+    echo "stop 41e-6 rload 260 heavy_ground 1" > startup_{$case}.case
   end
   if $case = 3
     alterparam rload=1.3k

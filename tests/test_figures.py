@@ -206,6 +206,15 @@ class StartupTests(unittest.TestCase):
         self.assertAlmostEqual(found["ground_ua"], 90.0, delta=0.5)
         self.assertEqual(found["trim_code"], 37)
 
+    def test_ground_current_at_each_load(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.make_case(folder, 1, ready_at=11e-6, settle_tau=0.5e-6, ground=True)
+        self.make_case(folder, 2, ready_at=11e-6, settle_tau=0.5e-6)
+        (folder / "startup_2.case").write_text("stop 20e-6 rload 13e3 heavy_ground 1\n")
+        found = dict(figures.startup_figures(folder, VDD))
+        self.assertAlmostEqual(found["ground_ua"], 90.0, delta=0.5)
+        self.assertAlmostEqual(found["ground_heavy_ua"], 90.0 - 1.302 / 26e3 * 1e6, delta=0.5)
+
     def test_settle_takes_the_later_of_ready_and_the_band(self):
         folder = pathlib.Path(tempfile.mkdtemp())
         self.make_case(folder, 1, ready_at=18e-6, settle_tau=0.2e-6)
