@@ -16,8 +16,11 @@ rreference vrs vref 1k
 * Bias, amplifier and DAC at mid-scale
 xbias vin 0 en vref ib_ota ib_dac ok 0 0 ota_tail swaldo_bias
 xota vin 0 ib_ota inp vref out diode ota_tail swaldo_ota
-vhigh high 0 {vdd}
-xdac 0 ib_dac out diode high 0 0 0 0 0 0 high high high high high swaldo_dac
+vd5 d5 0 {vdd}
+vdlow dlow 0 0
+vn5 n5 0 0
+vnlow nlow 0 {vdd}
+xdac 0 ib_dac out diode d5 dlow dlow dlow dlow dlow n5 nlow nlow nlow nlow nlow swaldo_dac
 
 * Differential input through the divider's source resistance, output held at a gate voltage
 vdiff inps vref dc 0 ac 1
@@ -87,6 +90,25 @@ let gm1_us = gm1*1e6
 let mirror_pole_mhz = mirror_pole/1e6
 let fb_pole_mhz = fb_pole/1e6
 print gm1_us mirror_pole_mhz fb_pole_mhz
+
+* Trim step at the balance point, from the ends of the code range, then mid-scale again
+* Each analysis starts a new plot, so the values carried across are kept in variables.
+set high = "$&supply"
+set transconductance = "$&gm1"
+alter @vd5[dc] = 0
+alter @vn5[dc] = $high
+op
+let zero = i(vhold)
+set zero = "$&zero"
+alter @vd5[dc] = $high
+alter @vdlow[dc] = $high
+alter @vn5[dc] = 0
+alter @vnlow[dc] = 0
+op
+let trim_step_mv = abs(i(vhold) - $zero)/(63*$transconductance)*1000
+print trim_step_mv
+alter @vdlow[dc] = 0
+alter @vnlow[dc] = $high
 
 * Offset that holds out 10 mV either side of each point of the range; the gain is the slope
 while point < 3
