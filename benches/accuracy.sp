@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(ready)
 echo "accuracy: calibration, then eight plateaus, 54 us"
-tran 5n 54u
+tran 5n 54u 0 20n
 wrdata accuracy.txt v(vout) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(ready)
 
 * Name the last microsecond of each plateau and when to read the code

@@ -50,7 +50,7 @@ foreach case 1 2 3
   reset
   save v(vout) v(ready) v(en) v(vin) i(vsupply) i(vreference) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
   echo "startup: case $case"
-  tran 5n $stop
+  tran 5n $stop 0 20n
   wrdata startup_{$case}.txt v(vout) v(ready) v(en) v(vin) i(vsupply) i(vreference) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
   destroy all
 end

@@ -74,7 +74,7 @@ foreach run 0 1 2 3 4 5
   alter @m.xcore.xsa.xinp.msky130_fd_pr__nfet_01v8_lvt[delvto] = moved
   save v(vout) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
   echo "trim: run $run, skew $skew V, comparator shifted $shift sigma, late reference $late, load steps $steps"
-  tran 5n $stop
+  tran 5n $stop 0 20n
   if $steps = 1
     echo "skew $skew light 24e-6 load1 3e-4 end1 28e-6 load2 1e-3 end2 32e-6 load3 5e-3 end3 36e-6 stop $stop" > trim_{$run}.case
   else
