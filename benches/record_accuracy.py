@@ -13,12 +13,15 @@ NAMES = ("vout_error_mv", "untrimmed_error_mv", "trim_code")
 RULE = "======== ======= ========== ========== ========== ========== ============ ============ ============ ==========="
 
 
-def run(corner, build):
+def run(corner, build, reuse):
     """Run the accuracy bench over the samples at one corner and read each sample's figures."""
     out = build / f"accuracy100.{corner}"
-    print(f"accuracy-100: {SAMPLES} samples at {corner}", flush=True)
-    subprocess.run(["signoff", "sim", "signoff/swaldo.toml", "accuracy", "--corner", corner,
-                    "--samples", str(SAMPLES), "--out", str(out)], check=False, stdout=subprocess.DEVNULL)
+    if reuse and out.is_dir():
+        print(f"accuracy-100: reading the {SAMPLES} samples at {corner} in {out}", flush=True)
+    else:
+        print(f"accuracy-100: {SAMPLES} samples at {corner}", flush=True)
+        subprocess.run(["signoff", "sim", "signoff/swaldo.toml", "accuracy", "--corner", corner,
+                        "--samples", str(SAMPLES), "--out", str(out)], check=False, stdout=subprocess.DEVNULL)
     samples, missing = [], []
     for number in range(1, SAMPLES + 1):
         post = out / "spec" / "accuracy" / f"{corner}_sample_{number}" / "post.log"
@@ -42,7 +45,9 @@ def summary(values):
 def main():
     build = pathlib.Path("build")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    results = {corner: run(corner, build) for corner in CORNERS}
+    # Read the runs already in build/ when --reuse is given, for a table or plot redrawn from them
+    reuse = "--reuse" in sys.argv[1:]
+    results = {corner: run(corner, build, reuse) for corner in CORNERS}
 
     # Write the table
     lines = ["Accuracy over 100 mismatch samples", "==================================", "",

@@ -57,8 +57,12 @@ def simulate(bench, corner, head, at=None, config=CONFIG, reuse=False):
         for line in printed:
             print(f"curves:   {line}", flush=True)
 
-        # Any ngspice error voids the run, and signoff says so on the bench's line
-        if result.returncode != 0 or not printed or any(": ngspice:" in line for line in printed):
+        # Any ngspice error voids the run, and signoff says so on the bench's line. A row missed
+        # at a point outside its own conditions (a 5 mA row at 50 uA) also makes signoff exit non-zero,
+        # but the run itself stands.
+        rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+        judged = bool(rows) and all(", met" in line or ", missed" in line for line in rows)
+        if (result.returncode != 0 and not judged) or not printed or any(": ngspice:" in line for line in printed):
             raise PlotError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         stamp.write_text(head + "\n")
     folders = [path for path in (out / "spec" / bench).iterdir() if path.is_dir()]
