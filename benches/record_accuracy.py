@@ -13,6 +13,10 @@ NAMES = ("vout_error_mv", "untrimmed_error_mv", "trim_code")
 RULE = "======== ======= ========== ========== ========== ========== ============ ============ ============ ==========="
 
 
+def head():
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+
+
 def run(corner, build, reuse):
     """Run the accuracy bench over the samples at one corner and read each sample's figures."""
     out = build / f"accuracy100.{corner}"
@@ -22,6 +26,7 @@ def run(corner, build, reuse):
         print(f"accuracy-100: {SAMPLES} samples at {corner}", flush=True)
         subprocess.run(["signoff", "sim", "signoff/swaldo.toml", "accuracy", "--corner", corner,
                         "--samples", str(SAMPLES), "--out", str(out)], check=False, stdout=subprocess.DEVNULL)
+        (out / "commit").write_text(head() + "\n")
     samples, missing = [], []
     for number in range(1, SAMPLES + 1):
         post = out / "spec" / "accuracy" / f"{corner}_sample_{number}" / "post.log"
@@ -44,10 +49,12 @@ def summary(values):
 
 def main():
     build = pathlib.Path("build")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     # Read the runs already in build/ when --reuse is given, for a table or plot redrawn from them
     reuse = "--reuse" in sys.argv[1:]
     results = {corner: run(corner, build, reuse) for corner in CORNERS}
+    stamps = {(build / f"accuracy100.{corner}" / "commit") for corner in CORNERS}
+    commits = sorted({stamp.read_text().strip() if stamp.is_file() else "unknown" for stamp in stamps})
+    commit = ", ".join(commits)
 
     # Write the table
     lines = ["Accuracy over 100 mismatch samples", "==================================", "",

@@ -3,7 +3,7 @@ Crossings
 
 .. Written by benches/record_crossings.py (make crossings); edit that script, not this file.
 
-Each bench ran once, without mismatch, at each point below (``signoff sim runs/crossings.toml BENCH --corner CORNER [--at vdd=V --at temp=T] --samples 0``, commit 19acaeb, with the drawn blocks extracted). A corner's resistors and capacitors stay at its own skew when --at moves its supply and temperature. A bench with no row of its own (strongarm) shows the figures it printed.
+Each bench ran once, without mismatch, at each point below (``signoff sim runs/crossings.toml BENCH --corner CORNER [--at vdd=V --at temp=T] --samples 0``, commit 2b353c1, with the drawn blocks extracted). A corner's resistors and capacitors stay at its own skew when --at moves its supply and temperature. A bench with no row of its own (strongarm) shows the figures it printed.
 
 .. list-table::
    :header-rows: 1
@@ -17,25 +17,25 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ss_cold
      - startup
      - function_tt
-     - 1.79224 mV
+     - 1.28577 mV
      - at most 12
      - met
    * - ss_cold
      - startup
      - function
-     - 1.79224 mV
+     - 1.28577 mV
      - at most 12
      - met
    * - ss_cold
      - startup
      - startup
-     - 11.4529 us
+     - 17.901 us
      - at most 20
      - met
    * - ss_cold
      - startup
      - ground_current
-     - 84.5337 uA
+     - 72.6723 uA
      - at most 120
      - met
    * - ss_cold
@@ -47,91 +47,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ss_cold
      - loop
      - phase_margin
-     - 60.5611 deg
+     - 61.9586 deg
      - at least 45
      - met
    * - ss_cold
      - loop
      - phase_margin_55
-     - 60.5611 deg
+     - 61.9586 deg
      - at least 55
      - met
    * - ss_cold
      - psrr
      - psrr_dc
-     - 52.11755 dB
+     - 64.61044 dB
      - at least 50
      - met
    * - ss_cold
      - psrr
      - psrr_100k
-     - 27.74211 dB
+     - 37.9897 dB
      - at least 26
      - met
    * - ss_cold
      - psrr
      - psrr_1m
-     - 8.13013 dB
+     - 17.98685 dB
      - at least 20
      - missed
    * - ss_cold
      - loadstep
      - undershoot
-     - 127.449 mV
+     - 99.3 mV
      - at most 200
      - met
    * - ss_cold
      - trim
      - trim_skew
-     - 0.106191 mV
+     - 0.457521 mV
+     - at most 1.5
+     - met
+   * - ss_cold
+     - trim
+     - trim_skew_5ma
+     - 1.41875 mV
      - at most 1.5
      - met
    * - ss_cold
      - trim
      - trim_step
-     - 0.384615 mV
+     - 0.361111 mV
      - at most 0.5
      - met
    * - ss_cold
      - trim
      - trim_range
-     - 12.1154 mV
+     - 11.375 mV
      - at least 8
      - met
    * - ss_cold
      - trim
      - trim_comparator
-     - 0.425034 mV
+     - 0.745577 mV
      - at most 0.5
-     - met
+     - missed
    * - ss_cold
      - trim
      - trim_late_reference
-     - 1.00011e-07 mV
+     - 7.97302e-06 mV
      - at most 1.5
      - met
    * - ss_cold
      - bias
      - bias_startup
-     - 1.36536 us
+     - 1.47117 us
      - at most 2
+     - met
+   * - ss_cold
+     - pass
+     - replica_ratio
+     - 1.92893 %
+     - at most 15
+     - met
+   * - ss_cold
+     - ota
+     - ota_trim_step
+     - 0.3694873 mV
+     - at most 0.5
      - met
    * - ss_cold
      - ota
      - ota_gain
-     - 27.3388 dB
+     - 29.4254 dB
      - at least 50
      - missed
    * - ss_cold
      - ota
      - mirror_pole
-     - 26.59207 MHz
+     - 11.08979 MHz
      - at least 40
      - missed
    * - ss_cold
      - ota
      - fb_pole
-     - 40.86515 MHz
+     - 41.59545 MHz
      - at least 40
      - met
    * - ss_cold
@@ -150,30 +168,30 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=1.1023, offset_mv=7.3047, offset_cm0v8_mv=-4.4766, offset_cm1v0_mv=-5.9766, offset_cmhigh_mv=-7.3047, kick_mv=2.0768, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.15785
+     - delay_ns=1.3287, offset_mv=0.63281, offset_cm0v8_mv=-0.13281, offset_cm1v0_mv=0.63281, offset_cm1v45_mv=-0.21094, kick_mv=3.0707, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=0.16271
      - printed
    * - ss_cold at 1.98 V, -40 C
      - startup
      - function_tt
-     - 1.84817 mV
+     - 1.38523 mV
      - at most 12
      - met
    * - ss_cold at 1.98 V, -40 C
      - startup
      - function
-     - 1.84817 mV
+     - 1.38523 mV
      - at most 12
      - met
    * - ss_cold at 1.98 V, -40 C
      - startup
      - startup
-     - 11.3679 us
+     - 17.9009 us
      - at most 20
      - met
    * - ss_cold at 1.98 V, -40 C
      - startup
      - ground_current
-     - 87.493 uA
+     - 74.7678 uA
      - at most 120
      - met
    * - ss_cold at 1.98 V, -40 C
@@ -185,91 +203,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ss_cold at 1.98 V, -40 C
      - loop
      - phase_margin
-     - 60.3143 deg
+     - 61.1423 deg
      - at least 45
      - met
    * - ss_cold at 1.98 V, -40 C
      - loop
      - phase_margin_55
-     - 60.3143 deg
+     - 61.1423 deg
      - at least 55
      - met
    * - ss_cold at 1.98 V, -40 C
      - psrr
      - psrr_dc
-     - 63.53935 dB
+     - 72.97943 dB
      - at least 50
      - met
    * - ss_cold at 1.98 V, -40 C
      - psrr
      - psrr_100k
-     - 28.52555 dB
+     - 38.6026 dB
      - at least 26
      - met
    * - ss_cold at 1.98 V, -40 C
      - psrr
      - psrr_1m
-     - 8.823219 dB
+     - 18.59007 dB
      - at least 20
      - missed
    * - ss_cold at 1.98 V, -40 C
      - loadstep
      - undershoot
-     - 126.938 mV
+     - 98.256 mV
      - at most 200
      - met
    * - ss_cold at 1.98 V, -40 C
      - trim
      - trim_skew
-     - 0.116854 mV
+     - 0.341328 mV
+     - at most 1.5
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - trim
+     - trim_skew_5ma
+     - 1.32138 mV
      - at most 1.5
      - met
    * - ss_cold at 1.98 V, -40 C
      - trim
      - trim_step
-     - 0.384615 mV
+     - 0.351351 mV
      - at most 0.5
      - met
    * - ss_cold at 1.98 V, -40 C
      - trim
      - trim_range
-     - 12.1154 mV
+     - 11.0676 mV
      - at least 8
      - met
    * - ss_cold at 1.98 V, -40 C
      - trim
      - trim_comparator
-     - 0.816159 mV
+     - 0.72552 mV
      - at most 0.5
      - missed
    * - ss_cold at 1.98 V, -40 C
      - trim
      - trim_late_reference
-     - 9.38947e-08 mV
+     - 7.74369e-06 mV
      - at most 1.5
      - met
    * - ss_cold at 1.98 V, -40 C
      - bias
      - bias_startup
-     - 1.03388 us
+     - 1.166525 us
      - at most 2
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - pass
+     - replica_ratio
+     - 1.53408 %
+     - at most 15
+     - met
+   * - ss_cold at 1.98 V, -40 C
+     - ota
+     - ota_trim_step
+     - 0.3547895 mV
+     - at most 0.5
      - met
    * - ss_cold at 1.98 V, -40 C
      - ota
      - ota_gain
-     - 27.1584 dB
+     - 29.2648 dB
      - at least 50
      - missed
    * - ss_cold at 1.98 V, -40 C
      - ota
      - mirror_pole
-     - 27.60302 MHz
+     - 11.46983 MHz
      - at least 40
      - missed
    * - ss_cold at 1.98 V, -40 C
      - ota
      - fb_pole
-     - 41.05851 MHz
+     - 41.74406 MHz
      - at least 40
      - met
    * - ss_cold at 1.98 V, -40 C
@@ -288,30 +324,30 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.9191, offset_mv=11.805, offset_cm0v8_mv=-5.1016, offset_cm1v0_mv=-6.1797, offset_cmhigh_mv=-11.805, kick_mv=2.7466, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.16974
+     - delay_ns=1.1245, offset_mv=0.78906, offset_cm0v8_mv=-0.78906, offset_cm1v0_mv=0.33594, offset_cm1v45_mv=0.61719, kick_mv=3.891, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=0.17569
      - printed
    * - ss_hot
      - startup
      - function_tt
-     - 2.51511 mV
+     - 1.92806 mV
      - at most 12
      - met
    * - ss_hot
      - startup
      - function
-     - 2.51511 mV
+     - 1.92806 mV
      - at most 12
      - met
    * - ss_hot
      - startup
      - startup
-     - 10.3079 us
+     - 16.611 us
      - at most 20
      - met
    * - ss_hot
      - startup
      - ground_current
-     - 99.8227 uA
+     - 82.1741 uA
      - at most 120
      - met
    * - ss_hot
@@ -323,91 +359,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ss_hot
      - loop
      - phase_margin
-     - 61.869 deg
+     - 63.8139 deg
      - at least 45
      - met
    * - ss_hot
      - loop
      - phase_margin_55
-     - 61.869 deg
+     - 63.8139 deg
      - at least 55
      - met
    * - ss_hot
      - psrr
      - psrr_dc
-     - 50.04651 dB
+     - 54.54551 dB
      - at least 50
      - met
    * - ss_hot
      - psrr
      - psrr_100k
-     - 26.61963 dB
+     - 34.47891 dB
      - at least 26
      - met
    * - ss_hot
      - psrr
      - psrr_1m
-     - 7.096274 dB
+     - 14.52322 dB
      - at least 20
      - missed
    * - ss_hot
      - loadstep
      - undershoot
-     - 176.677 mV
+     - 143.079 mV
      - at most 200
      - met
    * - ss_hot
      - trim
      - trim_skew
-     - 0.0251805 mV
+     - 0.383495 mV
+     - at most 1.5
+     - met
+   * - ss_hot
+     - trim
+     - trim_skew_5ma
+     - 0.486181 mV
      - at most 1.5
      - met
    * - ss_hot
      - trim
      - trim_step
-     - 0.384615 mV
+     - 0.361111 mV
      - at most 0.5
      - met
    * - ss_hot
      - trim
      - trim_range
-     - 12.1154 mV
+     - 11.375 mV
      - at least 8
      - met
    * - ss_hot
      - trim
      - trim_comparator
-     - 0.418259 mV
+     - 0.752084 mV
      - at most 0.5
-     - met
+     - missed
    * - ss_hot
      - trim
      - trim_late_reference
-     - 8.18436e-08 mV
+     - 6.18281e-06 mV
      - at most 1.5
      - met
    * - ss_hot
      - bias
      - bias_startup
-     - 1.324153 us
+     - 1.226152 us
      - at most 2
+     - met
+   * - ss_hot
+     - pass
+     - replica_ratio
+     - 1.6784 %
+     - at most 15
+     - met
+   * - ss_hot
+     - ota
+     - ota_trim_step
+     - 0.3597944 mV
+     - at most 0.5
      - met
    * - ss_hot
      - ota
      - ota_gain
-     - 19.9984 dB
+     - 22.1081 dB
      - at least 50
      - missed
    * - ss_hot
      - ota
      - mirror_pole
-     - 21.98491 MHz
+     - 9.007062 MHz
      - at least 40
      - missed
    * - ss_hot
      - ota
      - fb_pole
-     - 42.57326 MHz
+     - 43.35806 MHz
      - at least 40
      - met
    * - ss_hot
@@ -426,30 +480,30 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.995, offset_mv=7.7891, offset_cm0v8_mv=-4.9922, offset_cm1v0_mv=-6.5391, offset_cmhigh_mv=-7.7891, kick_mv=1.703, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=2.2681
+     - delay_ns=1.2465, offset_mv=1.0234, offset_cm0v8_mv=0.38281, offset_cm1v0_mv=1.0234, offset_cm1v45_mv=0.61719, kick_mv=2.6097, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=2.3451
      - printed
    * - ss_hot at 1.98 V, 85 C
      - startup
      - function_tt
-     - 2.72575 mV
+     - 2.07228 mV
      - at most 12
      - met
    * - ss_hot at 1.98 V, 85 C
      - startup
      - function
-     - 2.72575 mV
+     - 2.07228 mV
      - at most 12
      - met
    * - ss_hot at 1.98 V, 85 C
      - startup
      - startup
-     - 10.2729 us
+     - 16.6309 us
      - at most 20
      - met
    * - ss_hot at 1.98 V, 85 C
      - startup
      - ground_current
-     - 102.422 uA
+     - 83.9895 uA
      - at most 120
      - met
    * - ss_hot at 1.98 V, 85 C
@@ -461,91 +515,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ss_hot at 1.98 V, 85 C
      - loop
      - phase_margin
-     - 61.6593 deg
+     - 63.0376 deg
      - at least 45
      - met
    * - ss_hot at 1.98 V, 85 C
      - loop
      - phase_margin_55
-     - 61.6593 deg
+     - 63.0376 deg
      - at least 55
      - met
    * - ss_hot at 1.98 V, 85 C
      - psrr
      - psrr_dc
-     - 63.14456 dB
+     - 71.24775 dB
      - at least 50
      - met
    * - ss_hot at 1.98 V, 85 C
      - psrr
      - psrr_100k
-     - 27.97646 dB
+     - 35.90761 dB
      - at least 26
      - met
    * - ss_hot at 1.98 V, 85 C
      - psrr
      - psrr_1m
-     - 8.283618 dB
+     - 15.89923 dB
      - at least 20
      - missed
    * - ss_hot at 1.98 V, 85 C
      - loadstep
      - undershoot
-     - 174.299 mV
+     - 141.239 mV
      - at most 200
      - met
    * - ss_hot at 1.98 V, 85 C
      - trim
      - trim_skew
-     - 0.270683 mV
+     - 0.250628 mV
+     - at most 1.5
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - trim
+     - trim_skew_5ma
+     - 0.586244 mV
      - at most 1.5
      - met
    * - ss_hot at 1.98 V, 85 C
      - trim
      - trim_step
-     - 0.37037 mV
+     - 0.351351 mV
      - at most 0.5
      - met
    * - ss_hot at 1.98 V, 85 C
      - trim
      - trim_range
-     - 11.6667 mV
+     - 11.0676 mV
      - at least 8
      - met
    * - ss_hot at 1.98 V, 85 C
      - trim
      - trim_comparator
-     - 0.811866 mV
+     - 0.737756 mV
      - at most 0.5
      - missed
    * - ss_hot at 1.98 V, 85 C
      - trim
      - trim_late_reference
-     - 4.25584e-08 mV
+     - 3.84389e-06 mV
      - at most 1.5
      - met
    * - ss_hot at 1.98 V, 85 C
      - bias
      - bias_startup
-     - 1.042242 us
+     - 0.9802294 us
      - at most 2
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - pass
+     - replica_ratio
+     - 0.81407 %
+     - at most 15
+     - met
+   * - ss_hot at 1.98 V, 85 C
+     - ota
+     - ota_trim_step
+     - 0.349845 mV
+     - at most 0.5
      - met
    * - ss_hot at 1.98 V, 85 C
      - ota
      - ota_gain
-     - 19.784 dB
+     - 21.9002 dB
      - at least 50
      - missed
    * - ss_hot at 1.98 V, 85 C
      - ota
      - mirror_pole
-     - 22.48643 MHz
+     - 9.197458 MHz
      - at least 40
      - missed
    * - ss_hot at 1.98 V, 85 C
      - ota
      - fb_pole
-     - 42.67063 MHz
+     - 43.44003 MHz
      - at least 40
      - met
    * - ss_hot at 1.98 V, 85 C
@@ -564,30 +636,30 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.8801, offset_mv=12.008, offset_cm0v8_mv=-5.6172, offset_cm1v0_mv=-6.7891, offset_cmhigh_mv=-12.008, kick_mv=2.3165, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=3.6198
+     - delay_ns=1.1084, offset_mv=1.1953, offset_cm0v8_mv=-0.24219, offset_cm1v0_mv=0.71094, offset_cm1v45_mv=1.1953, kick_mv=3.4438, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=3.7059
      - printed
    * - ff_hot at 1.62 V, -40 C
      - startup
      - function_tt
-     - 1.9402 mV
+     - 1.4913 mV
      - at most 12
      - met
    * - ff_hot at 1.62 V, -40 C
      - startup
      - function
-     - 1.9402 mV
+     - 1.4913 mV
      - at most 12
      - met
    * - ff_hot at 1.62 V, -40 C
      - startup
      - startup
-     - 10.0929 us
+     - 16.2809 us
      - at most 20
      - met
    * - ff_hot at 1.62 V, -40 C
      - startup
      - ground_current
-     - 111.285 uA
+     - 95.0858 uA
      - at most 120
      - met
    * - ff_hot at 1.62 V, -40 C
@@ -599,91 +671,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ff_hot at 1.62 V, -40 C
      - loop
      - phase_margin
-     - 56.7952 deg
+     - 56.811 deg
      - at least 45
      - met
    * - ff_hot at 1.62 V, -40 C
      - loop
      - phase_margin_55
-     - 56.7952 deg
+     - 56.811 deg
      - at least 55
      - met
    * - ff_hot at 1.62 V, -40 C
      - psrr
      - psrr_dc
-     - 55.87772 dB
+     - 64.54387 dB
      - at least 50
      - met
    * - ff_hot at 1.62 V, -40 C
      - psrr
      - psrr_100k
-     - 31.3229 dB
+     - 40.07522 dB
      - at least 26
      - met
    * - ff_hot at 1.62 V, -40 C
      - psrr
      - psrr_1m
-     - 11.4495 dB
+     - 20.06845 dB
      - at least 20
-     - missed
+     - met
    * - ff_hot at 1.62 V, -40 C
      - loadstep
      - undershoot
-     - 109.439 mV
+     - 92.267 mV
      - at most 200
      - met
    * - ff_hot at 1.62 V, -40 C
      - trim
      - trim_skew
-     - 0.261677 mV
+     - 0.323575 mV
+     - at most 1.5
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - trim
+     - trim_skew_5ma
+     - 0.812775 mV
      - at most 1.5
      - met
    * - ff_hot at 1.62 V, -40 C
      - trim
      - trim_step
-     - 0.4 mV
+     - 0.361111 mV
      - at most 0.5
      - met
    * - ff_hot at 1.62 V, -40 C
      - trim
      - trim_range
-     - 12.6 mV
+     - 11.375 mV
      - at least 8
      - met
    * - ff_hot at 1.62 V, -40 C
      - trim
      - trim_comparator
-     - 0.429791 mV
+     - 0.757838 mV
      - at most 0.5
-     - met
+     - missed
    * - ff_hot at 1.62 V, -40 C
      - trim
      - trim_late_reference
-     - 9.74556e-08 mV
+     - 3.31368e-06 mV
      - at most 1.5
      - met
    * - ff_hot at 1.62 V, -40 C
      - bias
      - bias_startup
-     - 0.9054547 us
+     - 0.9144659 us
      - at most 2
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - pass
+     - replica_ratio
+     - 3.7608 %
+     - at most 15
+     - met
+   * - ff_hot at 1.62 V, -40 C
+     - ota
+     - ota_trim_step
+     - 0.3658872 mV
+     - at most 0.5
      - met
    * - ff_hot at 1.62 V, -40 C
      - ota
      - ota_gain
-     - 24.7832 dB
+     - 26.8522 dB
      - at least 50
      - missed
    * - ff_hot at 1.62 V, -40 C
      - ota
      - mirror_pole
-     - 28.65331 MHz
+     - 11.61414 MHz
      - at least 40
      - missed
    * - ff_hot at 1.62 V, -40 C
      - ota
      - fb_pole
-     - 40.65948 MHz
+     - 41.34736 MHz
      - at least 40
      - met
    * - ff_hot at 1.62 V, -40 C
@@ -702,32 +792,32 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.6788, offset_mv=7.6953, offset_cm0v8_mv=-4.7734, offset_cm1v0_mv=-6.3203, offset_cmhigh_mv=-7.6953, kick_mv=2.1429, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.18332
+     - delay_ns=0.8381, offset_mv=0.77344, offset_cm0v8_mv=0.0078125, offset_cm1v0_mv=0.77344, offset_cm1v45_mv=-0.24219, kick_mv=3.0067, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=0.18932
      - printed
    * - ff_hot at 1.62 V, 85 C
      - startup
      - function_tt
-     - 7.77979 mV
+     - 6.33529 mV
      - at most 12
      - met
    * - ff_hot at 1.62 V, 85 C
      - startup
      - function
-     - 7.77979 mV
+     - 6.33529 mV
      - at most 12
      - met
    * - ff_hot at 1.62 V, 85 C
      - startup
      - startup
-     - 9.54291 us
+     - 15.3479 us
      - at most 20
      - met
    * - ff_hot at 1.62 V, 85 C
      - startup
      - ground_current
-     - 131.075 uA
+     - 107.381 uA
      - at most 120
-     - missed
+     - met
    * - ff_hot at 1.62 V, 85 C
      - startup
      - vref_unpowered
@@ -737,91 +827,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ff_hot at 1.62 V, 85 C
      - loop
      - phase_margin
-     - 61.1785 deg
+     - 61.1468 deg
      - at least 45
      - met
    * - ff_hot at 1.62 V, 85 C
      - loop
      - phase_margin_55
-     - 61.1785 deg
+     - 61.1468 deg
      - at least 55
      - met
    * - ff_hot at 1.62 V, 85 C
      - psrr
      - psrr_dc
-     - 50.73042 dB
+     - 51.57029 dB
      - at least 50
      - met
    * - ff_hot at 1.62 V, 85 C
      - psrr
      - psrr_100k
-     - 29.87715 dB
+     - 36.34547 dB
      - at least 26
      - met
    * - ff_hot at 1.62 V, 85 C
      - psrr
      - psrr_1m
-     - 10.07228 dB
+     - 16.45905 dB
      - at least 20
      - missed
    * - ff_hot at 1.62 V, 85 C
      - loadstep
      - undershoot
-     - 155.071 mV
+     - 136.576 mV
      - at most 200
      - met
    * - ff_hot at 1.62 V, 85 C
      - trim
      - trim_skew
-     - 0.238197 mV
+     - 0.153213 mV
+     - at most 1.5
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - trim
+     - trim_skew_5ma
+     - 1.28826 mV
      - at most 1.5
      - met
    * - ff_hot at 1.62 V, 85 C
      - trim
      - trim_step
-     - 0.4 mV
+     - 0.361111 mV
      - at most 0.5
      - met
    * - ff_hot at 1.62 V, 85 C
      - trim
      - trim_range
-     - 12.6 mV
+     - 11.375 mV
      - at least 8
      - met
    * - ff_hot at 1.62 V, 85 C
      - trim
      - trim_comparator
-     - 0.854229 mV
+     - 0.767966 mV
      - at most 0.5
      - missed
    * - ff_hot at 1.62 V, 85 C
      - trim
      - trim_late_reference
-     - 2.22045e-13 mV
+     - 2.73779e-06 mV
      - at most 1.5
      - met
    * - ff_hot at 1.62 V, 85 C
      - bias
      - bias_startup
-     - 1.153743 us
+     - 0.9808573 us
      - at most 2
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - pass
+     - replica_ratio
+     - 4.9807 %
+     - at most 15
+     - met
+   * - ff_hot at 1.62 V, 85 C
+     - ota
+     - ota_trim_step
+     - 0.36222 mV
+     - at most 0.5
      - met
    * - ff_hot at 1.62 V, 85 C
      - ota
      - ota_gain
-     - 16.5302 dB
+     - 18.5445 dB
      - at least 50
      - missed
    * - ff_hot at 1.62 V, 85 C
      - ota
      - mirror_pole
-     - 23.72823 MHz
+     - 9.540111 MHz
      - at least 40
      - missed
    * - ff_hot at 1.62 V, 85 C
      - ota
      - fb_pole
-     - 42.19842 MHz
+     - 42.99968 MHz
      - at least 40
      - met
    * - ff_hot at 1.62 V, 85 C
@@ -840,30 +948,30 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.6712, offset_mv=8.2266, offset_cm0v8_mv=-5.4141, offset_cm1v0_mv=-6.9609, offset_cmhigh_mv=-8.2266, kick_mv=2.056, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=58.7
+     - delay_ns=0.8622, offset_mv=1.0234, offset_cm0v8_mv=0.36719, offset_cm1v0_mv=1.0234, offset_cm1v45_mv=0.63281, kick_mv=2.9129, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=63.431
      - printed
    * - ff_hot at 1.98 V, -40 C
      - startup
      - function_tt
-     - 2.11419 mV
+     - 1.60877 mV
      - at most 12
      - met
    * - ff_hot at 1.98 V, -40 C
      - startup
      - function
-     - 2.11419 mV
+     - 1.60877 mV
      - at most 12
      - met
    * - ff_hot at 1.98 V, -40 C
      - startup
      - startup
-     - 10.0529 us
+     - 16.2656 us
      - at most 20
      - met
    * - ff_hot at 1.98 V, -40 C
      - startup
      - ground_current
-     - 114.807 uA
+     - 97.6011 uA
      - at most 120
      - met
    * - ff_hot at 1.98 V, -40 C
@@ -875,93 +983,111 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ff_hot at 1.98 V, -40 C
      - loop
      - phase_margin
-     - 56.3493 deg
+     - 56.468 deg
      - at least 45
      - met
    * - ff_hot at 1.98 V, -40 C
      - loop
      - phase_margin_55
-     - 56.3493 deg
+     - 56.468 deg
      - at least 55
      - met
    * - ff_hot at 1.98 V, -40 C
      - psrr
      - psrr_dc
-     - 64.65525 dB
+     - 73.35419 dB
      - at least 50
      - met
    * - ff_hot at 1.98 V, -40 C
      - psrr
      - psrr_100k
-     - 32.22367 dB
+     - 40.85852 dB
      - at least 26
      - met
    * - ff_hot at 1.98 V, -40 C
      - psrr
      - psrr_1m
-     - 12.30851 dB
+     - 20.8397 dB
      - at least 20
-     - missed
+     - met
    * - ff_hot at 1.98 V, -40 C
      - loadstep
      - undershoot
-     - 108.047 mV
+     - 91.441 mV
      - at most 200
      - met
    * - ff_hot at 1.98 V, -40 C
      - trim
      - trim_skew
-     - 0.0241464 mV
+     - 0.225015 mV
+     - at most 1.5
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - trim
+     - trim_skew_5ma
+     - 0.703913 mV
      - at most 1.5
      - met
    * - ff_hot at 1.98 V, -40 C
      - trim
      - trim_step
-     - 0.384615 mV
+     - 0.351351 mV
      - at most 0.5
      - met
    * - ff_hot at 1.98 V, -40 C
      - trim
      - trim_range
-     - 12.1154 mV
+     - 11.0676 mV
      - at least 8
      - met
    * - ff_hot at 1.98 V, -40 C
      - trim
      - trim_comparator
-     - 0.415058 mV
+     - 0.370997 mV
      - at most 0.5
      - met
    * - ff_hot at 1.98 V, -40 C
      - trim
      - trim_late_reference
-     - 5.38527e-08 mV
+     - 3.24047e-06 mV
      - at most 1.5
      - met
    * - ff_hot at 1.98 V, -40 C
      - bias
      - bias_startup
-     - 0.6794723 us
+     - 0.6883425 us
      - at most 2
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - pass
+     - replica_ratio
+     - 3.0939 %
+     - at most 15
+     - met
+   * - ff_hot at 1.98 V, -40 C
+     - ota
+     - ota_trim_step
+     - 0.3539724 mV
+     - at most 0.5
      - met
    * - ff_hot at 1.98 V, -40 C
      - ota
      - ota_gain
-     -
-     - 1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log
-     - not measured
+     - 26.6216 dB
+     - at least 50
+     - missed
    * - ff_hot at 1.98 V, -40 C
      - ota
      - mirror_pole
-     -
-     - 1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log
-     - not measured
+     - 11.89546 MHz
+     - at least 40
+     - missed
    * - ff_hot at 1.98 V, -40 C
      - ota
      - fb_pole
-     -
-     - 1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log
-     - not measured
+     - 41.41346 MHz
+     - at least 40
+     - met
    * - ff_hot at 1.98 V, -40 C
      - dac
      - dac_monotonic
@@ -978,32 +1104,32 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.5912, offset_mv=12.414, offset_cm0v8_mv=-5.4453, offset_cm1v0_mv=-6.5234, offset_cmhigh_mv=-12.414, kick_mv=2.8835, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.28067
+     - delay_ns=0.7423, offset_mv=0.66406, offset_cm0v8_mv=-0.66406, offset_cm1v0_mv=0.49219, offset_cm1v45_mv=0.63281, kick_mv=4.0031, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=0.28791
      - printed
    * - ff_hot
      - startup
      - function_tt
-     - 10.2812 mV
+     - 8.49369 mV
      - at most 12
      - met
    * - ff_hot
      - startup
      - function
-     - 10.2812 mV
+     - 8.49369 mV
      - at most 12
      - met
    * - ff_hot
      - startup
      - startup
-     - 9.5079 us
+     - 15.3241 us
      - at most 20
      - met
    * - ff_hot
      - startup
      - ground_current
-     - 134.313 uA
+     - 109.698 uA
      - at most 120
-     - missed
+     - met
    * - ff_hot
      - startup
      - vref_unpowered
@@ -1013,91 +1139,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - ff_hot
      - loop
      - phase_margin
-     - 62.7499 deg
+     - 59.3979 deg
      - at least 45
      - met
    * - ff_hot
      - loop
      - phase_margin_55
-     - 62.7499 deg
+     - 59.3979 deg
      - at least 55
      - met
    * - ff_hot
      - psrr
      - psrr_dc
-     - 63.9533 dB
+     - 66.64832 dB
      - at least 50
      - met
    * - ff_hot
      - psrr
      - psrr_100k
-     - 31.55852 dB
+     - 38.11705 dB
      - at least 26
      - met
    * - ff_hot
      - psrr
      - psrr_1m
-     - 11.63749 dB
+     - 18.09847 dB
      - at least 20
      - missed
    * - ff_hot
      - loadstep
      - undershoot
-     - 153.723 mV
+     - 136.134 mV
      - at most 200
      - met
    * - ff_hot
      - trim
      - trim_skew
-     - 0.04649 mV
+     - 0.0895456 mV
+     - at most 1.5
+     - met
+   * - ff_hot
+     - trim
+     - trim_skew_5ma
+     - 1.39062 mV
      - at most 1.5
      - met
    * - ff_hot
      - trim
      - trim_step
-     - 0.384615 mV
+     - 0.351351 mV
      - at most 0.5
      - met
    * - ff_hot
      - trim
      - trim_range
-     - 12.1154 mV
+     - 11.0676 mV
      - at least 8
      - met
    * - ff_hot
      - trim
      - trim_comparator
-     - 0.829781 mV
+     - 0.755386 mV
      - at most 0.5
      - missed
    * - ff_hot
      - trim
      - trim_late_reference
-     - 0 mV
+     - 1.92553e-06 mV
      - at most 1.5
      - met
    * - ff_hot
      - bias
      - bias_startup
-     - 1.027812 us
+     - 0.7713447 us
      - at most 2
+     - met
+   * - ff_hot
+     - pass
+     - replica_ratio
+     - 3.9946 %
+     - at most 15
+     - met
+   * - ff_hot
+     - ota
+     - ota_trim_step
+     - 0.3536041 mV
+     - at most 0.5
      - met
    * - ff_hot
      - ota
      - ota_gain
-     - 16.3048 dB
+     - 18.3172 dB
      - at least 50
      - missed
    * - ff_hot
      - ota
      - mirror_pole
-     - 24.15313 MHz
+     - 9.699073 MHz
      - at least 40
      - missed
    * - ff_hot
      - ota
      - fb_pole
-     - 42.24978 MHz
+     - 43.04233 MHz
      - at least 40
      - met
    * - ff_hot
@@ -1116,30 +1260,30 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.6209, offset_mv=12.383, offset_cm0v8_mv=-6.0703, offset_cm1v0_mv=-7.2578, offset_cmhigh_mv=-12.383, kick_mv=2.7439, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=110.76
+     - delay_ns=0.8081, offset_mv=1.2422, offset_cm0v8_mv=-0.28906, offset_cm1v0_mv=0.72656, offset_cm1v45_mv=1.2422, kick_mv=3.8728, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=116
      - printed
    * - tt_rc_high
      - startup
      - function_tt
-     - 2.25385 mV
+     - 1.73065 mV
      - at most 12
      - met
    * - tt_rc_high
      - startup
      - function
-     - 2.25385 mV
+     - 1.73065 mV
      - at most 12
      - met
    * - tt_rc_high
      - startup
      - startup
-     - 10.3729 us
+     - 16.6909 us
      - at most 20
      - met
    * - tt_rc_high
      - startup
      - ground_current
-     - 92.5401 uA
+     - 78.0808 uA
      - at most 120
      - met
    * - tt_rc_high
@@ -1151,91 +1295,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - tt_rc_high
      - loop
      - phase_margin
-     - 62.7734 deg
+     - 61.8315 deg
      - at least 45
      - met
    * - tt_rc_high
      - loop
      - phase_margin_55
-     - 62.7734 deg
+     - 61.8315 deg
      - at least 55
      - met
    * - tt_rc_high
      - psrr
      - psrr_dc
-     - 60.94991 dB
+     - 70.60845 dB
      - at least 50
      - met
    * - tt_rc_high
      - psrr
      - psrr_100k
-     - 27.84572 dB
+     - 36.9136 dB
      - at least 26
      - met
    * - tt_rc_high
      - psrr
      - psrr_1m
-     - 8.175553 dB
+     - 16.90195 dB
      - at least 20
      - missed
    * - tt_rc_high
      - loadstep
      - undershoot
-     - 161.562 mV
+     - 125.681 mV
      - at most 200
      - met
    * - tt_rc_high
      - trim
      - trim_skew
-     - 0.108975 mV
+     - 0.283025 mV
+     - at most 1.5
+     - met
+   * - tt_rc_high
+     - trim
+     - trim_skew_5ma
+     - 0.143793 mV
      - at most 1.5
      - met
    * - tt_rc_high
      - trim
      - trim_step
-     - 0.384615 mV
+     - 0.351351 mV
      - at most 0.5
      - met
    * - tt_rc_high
      - trim
      - trim_range
-     - 12.1154 mV
+     - 11.0676 mV
      - at least 8
      - met
    * - tt_rc_high
      - trim
      - trim_comparator
-     - 0.816677 mV
+     - 0.733421 mV
      - at most 0.5
      - missed
    * - tt_rc_high
      - trim
      - trim_late_reference
-     - 6.10016e-08 mV
+     - 5.24051e-06 mV
      - at most 1.5
      - met
    * - tt_rc_high
      - bias
      - bias_startup
-     - 1.018666 us
+     - 1.07384 us
      - at most 2
+     - met
+   * - tt_rc_high
+     - pass
+     - replica_ratio
+     - 1.8323 %
+     - at most 15
+     - met
+   * - tt_rc_high
+     - ota
+     - ota_trim_step
+     - 0.3522538 mV
+     - at most 0.5
      - met
    * - tt_rc_high
      - ota
      - ota_gain
-     - 23.0012 dB
+     - 25.0533 dB
      - at least 50
      - missed
    * - tt_rc_high
      - ota
      - mirror_pole
-     - 22.23754 MHz
+     - 9.154716 MHz
      - at least 40
      - missed
    * - tt_rc_high
      - ota
      - fb_pole
-     - 42.06133 MHz
+     - 42.81537 MHz
      - at least 40
      - met
    * - tt_rc_high
@@ -1254,32 +1416,32 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.7555, offset_mv=9.7734, offset_cm0v8_mv=-5.1641, offset_cm1v0_mv=-6.4766, offset_cmhigh_mv=-9.7734, kick_mv=2.2331, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.90609
+     - delay_ns=0.9418, offset_mv=0.80469, offset_cm0v8_mv=-0.070312, offset_cm1v0_mv=0.80469, offset_cm1v45_mv=0.78906, kick_mv=3.2161, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=0.93245
      - printed
    * - tt_rc_low
      - startup
      - function_tt
-     - 2.49272 mV
+     - 1.882 mV
      - at most 12
      - met
    * - tt_rc_low
      - startup
      - function
-     - 2.49272 mV
+     - 1.882 mV
      - at most 12
      - met
    * - tt_rc_low
      - startup
      - startup
-     - 9.94291 us
+     - 16.1457 us
      - at most 20
      - met
    * - tt_rc_low
      - startup
      - ground_current
-     - 126.751 uA
+     - 104.598 uA
      - at most 120
-     - missed
+     - met
    * - tt_rc_low
      - startup
      - vref_unpowered
@@ -1289,91 +1451,109 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
    * - tt_rc_low
      - loop
      - phase_margin
-     - 56.5244 deg
+     - 57.5974 deg
      - at least 45
      - met
    * - tt_rc_low
      - loop
      - phase_margin_55
-     - 56.5244 deg
+     - 57.5974 deg
      - at least 55
      - met
    * - tt_rc_low
      - psrr
      - psrr_dc
-     - 61.08989 dB
+     - 71.38563 dB
      - at least 50
      - met
    * - tt_rc_low
      - psrr
      - psrr_100k
-     - 31.79989 dB
+     - 38.9964 dB
      - at least 26
      - met
    * - tt_rc_low
      - psrr
      - psrr_1m
-     - 11.88005 dB
+     - 18.97368 dB
      - at least 20
      - missed
    * - tt_rc_low
      - loadstep
      - undershoot
-     - 129.043 mV
+     - 113.515 mV
      - at most 200
      - met
    * - tt_rc_low
      - trim
      - trim_skew
-     - 0.261723 mV
+     - 0.22537 mV
+     - at most 1.5
+     - met
+   * - tt_rc_low
+     - trim
+     - trim_skew_5ma
+     - 0.196237 mV
      - at most 1.5
      - met
    * - tt_rc_low
      - trim
      - trim_step
-     - 0.4 mV
+     - 0.361111 mV
      - at most 0.5
      - met
    * - tt_rc_low
      - trim
      - trim_range
-     - 12.6 mV
+     - 11.375 mV
      - at least 8
      - met
    * - tt_rc_low
      - trim
      - trim_comparator
-     - 0.429468 mV
+     - 0.766732 mV
      - at most 0.5
-     - met
+     - missed
    * - tt_rc_low
      - trim
      - trim_late_reference
-     - 9.00695e-08 mV
+     - 2.02746e-06 mV
      - at most 1.5
      - met
    * - tt_rc_low
      - bias
      - bias_startup
-     - 0.9301169 us
+     - 0.8859504 us
      - at most 2
+     - met
+   * - tt_rc_low
+     - pass
+     - replica_ratio
+     - 1.8323 %
+     - at most 15
+     - met
+   * - tt_rc_low
+     - ota
+     - ota_trim_step
+     - 0.3631445 mV
+     - at most 0.5
      - met
    * - tt_rc_low
      - ota
      - ota_gain
-     - 20.5126 dB
+     - 22.7189 dB
      - at least 50
      - missed
    * - tt_rc_low
      - ota
      - mirror_pole
-     - 27.49398 MHz
+     - 11.10396 MHz
      - at least 40
      - missed
    * - tt_rc_low
      - ota
      - fb_pole
-     - 41.62813 MHz
+     - 42.39443 MHz
      - at least 40
      - met
    * - tt_rc_low
@@ -1392,47 +1572,45 @@ Each bench ran once, without mismatch, at each point below (``signoff sim runs/c
      - strongarm
      - (none)
      -
-     - delay_ns=0.7555, offset_mv=9.7734, offset_cm0v8_mv=-5.1641, offset_cm1v0_mv=-6.4766, offset_cmhigh_mv=-9.7734, kick_mv=2.2331, cm0v8_plus_ok=1, cm0v8_minus_ok=1, cmhigh_plus_ok=1, cmhigh_minus_ok=1, idle_na=0.90609
+     - delay_ns=0.9418, offset_mv=0.80469, offset_cm0v8_mv=-0.070312, offset_cm1v0_mv=0.80469, offset_cm1v45_mv=0.78906, kick_mv=3.2161, cm0v8_plus2mv_ok=1, cm0v8_minus2mv_ok=1, cm1v45_plus2mv_ok=1, cm1v45_minus2mv_ok=1, idle_na=0.93245
      - printed
 
 Rows not met at a crossing:
 
-- psrr_1m at ss_cold: missed, 8.13013 dB (at least 20)
-- ota_gain at ss_cold: missed, 27.3388 dB (at least 50)
-- mirror_pole at ss_cold: missed, 26.59207 MHz (at least 40)
-- psrr_1m at ss_cold at 1.98 V, -40 C: missed, 8.823219 dB (at least 20)
-- trim_comparator at ss_cold at 1.98 V, -40 C: missed, 0.816159 mV (at most 0.5)
-- ota_gain at ss_cold at 1.98 V, -40 C: missed, 27.1584 dB (at least 50)
-- mirror_pole at ss_cold at 1.98 V, -40 C: missed, 27.60302 MHz (at least 40)
-- psrr_1m at ss_hot: missed, 7.096274 dB (at least 20)
-- ota_gain at ss_hot: missed, 19.9984 dB (at least 50)
-- mirror_pole at ss_hot: missed, 21.98491 MHz (at least 40)
-- psrr_1m at ss_hot at 1.98 V, 85 C: missed, 8.283618 dB (at least 20)
-- trim_comparator at ss_hot at 1.98 V, 85 C: missed, 0.811866 mV (at most 0.5)
-- ota_gain at ss_hot at 1.98 V, 85 C: missed, 19.784 dB (at least 50)
-- mirror_pole at ss_hot at 1.98 V, 85 C: missed, 22.48643 MHz (at least 40)
-- psrr_1m at ff_hot at 1.62 V, -40 C: missed, 11.4495 dB (at least 20)
-- ota_gain at ff_hot at 1.62 V, -40 C: missed, 24.7832 dB (at least 50)
-- mirror_pole at ff_hot at 1.62 V, -40 C: missed, 28.65331 MHz (at least 40)
-- ground_current at ff_hot at 1.62 V, 85 C: missed, 131.075 uA (at most 120)
-- psrr_1m at ff_hot at 1.62 V, 85 C: missed, 10.07228 dB (at least 20)
-- trim_comparator at ff_hot at 1.62 V, 85 C: missed, 0.854229 mV (at most 0.5)
-- ota_gain at ff_hot at 1.62 V, 85 C: missed, 16.5302 dB (at least 50)
-- mirror_pole at ff_hot at 1.62 V, 85 C: missed, 23.72823 MHz (at least 40)
-- psrr_1m at ff_hot at 1.98 V, -40 C: missed, 12.30851 dB (at least 20)
-- ota_gain at ff_hot at 1.98 V, -40 C: not measured,   (1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log)
-- mirror_pole at ff_hot at 1.98 V, -40 C: not measured,   (1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log)
-- fb_pole at ff_hot at 1.98 V, -40 C: not measured,   (1 of 1 runs gave no value: at ff_hot temp=-40.0 vdd=1.98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/ota.ff_hot.vdd1.98.temp-40/spec/ota/ff_hot_temp_-40.0_vdd_1.98/run.log)
-- ground_current at ff_hot: missed, 134.313 uA (at most 120)
-- psrr_1m at ff_hot: missed, 11.63749 dB (at least 20)
-- trim_comparator at ff_hot: missed, 0.829781 mV (at most 0.5)
-- ota_gain at ff_hot: missed, 16.3048 dB (at least 50)
-- mirror_pole at ff_hot: missed, 24.15313 MHz (at least 40)
-- psrr_1m at tt_rc_high: missed, 8.175553 dB (at least 20)
-- trim_comparator at tt_rc_high: missed, 0.816677 mV (at most 0.5)
-- ota_gain at tt_rc_high: missed, 23.0012 dB (at least 50)
-- mirror_pole at tt_rc_high: missed, 22.23754 MHz (at least 40)
-- ground_current at tt_rc_low: missed, 126.751 uA (at most 120)
-- psrr_1m at tt_rc_low: missed, 11.88005 dB (at least 20)
-- ota_gain at tt_rc_low: missed, 20.5126 dB (at least 50)
-- mirror_pole at tt_rc_low: missed, 27.49398 MHz (at least 40)
+- psrr_1m at ss_cold: missed, 17.98685 dB (at least 20)
+- trim_comparator at ss_cold: missed, 0.745577 mV (at most 0.5)
+- ota_gain at ss_cold: missed, 29.4254 dB (at least 50)
+- mirror_pole at ss_cold: missed, 11.08979 MHz (at least 40)
+- psrr_1m at ss_cold at 1.98 V, -40 C: missed, 18.59007 dB (at least 20)
+- trim_comparator at ss_cold at 1.98 V, -40 C: missed, 0.72552 mV (at most 0.5)
+- ota_gain at ss_cold at 1.98 V, -40 C: missed, 29.2648 dB (at least 50)
+- mirror_pole at ss_cold at 1.98 V, -40 C: missed, 11.46983 MHz (at least 40)
+- psrr_1m at ss_hot: missed, 14.52322 dB (at least 20)
+- trim_comparator at ss_hot: missed, 0.752084 mV (at most 0.5)
+- ota_gain at ss_hot: missed, 22.1081 dB (at least 50)
+- mirror_pole at ss_hot: missed, 9.007062 MHz (at least 40)
+- psrr_1m at ss_hot at 1.98 V, 85 C: missed, 15.89923 dB (at least 20)
+- trim_comparator at ss_hot at 1.98 V, 85 C: missed, 0.737756 mV (at most 0.5)
+- ota_gain at ss_hot at 1.98 V, 85 C: missed, 21.9002 dB (at least 50)
+- mirror_pole at ss_hot at 1.98 V, 85 C: missed, 9.197458 MHz (at least 40)
+- trim_comparator at ff_hot at 1.62 V, -40 C: missed, 0.757838 mV (at most 0.5)
+- ota_gain at ff_hot at 1.62 V, -40 C: missed, 26.8522 dB (at least 50)
+- mirror_pole at ff_hot at 1.62 V, -40 C: missed, 11.61414 MHz (at least 40)
+- psrr_1m at ff_hot at 1.62 V, 85 C: missed, 16.45905 dB (at least 20)
+- trim_comparator at ff_hot at 1.62 V, 85 C: missed, 0.767966 mV (at most 0.5)
+- ota_gain at ff_hot at 1.62 V, 85 C: missed, 18.5445 dB (at least 50)
+- mirror_pole at ff_hot at 1.62 V, 85 C: missed, 9.540111 MHz (at least 40)
+- ota_gain at ff_hot at 1.98 V, -40 C: missed, 26.6216 dB (at least 50)
+- mirror_pole at ff_hot at 1.98 V, -40 C: missed, 11.89546 MHz (at least 40)
+- psrr_1m at ff_hot: missed, 18.09847 dB (at least 20)
+- trim_comparator at ff_hot: missed, 0.755386 mV (at most 0.5)
+- ota_gain at ff_hot: missed, 18.3172 dB (at least 50)
+- mirror_pole at ff_hot: missed, 9.699073 MHz (at least 40)
+- psrr_1m at tt_rc_high: missed, 16.90195 dB (at least 20)
+- trim_comparator at tt_rc_high: missed, 0.733421 mV (at most 0.5)
+- ota_gain at tt_rc_high: missed, 25.0533 dB (at least 50)
+- mirror_pole at tt_rc_high: missed, 9.154716 MHz (at least 40)
+- psrr_1m at tt_rc_low: missed, 18.97368 dB (at least 20)
+- trim_comparator at tt_rc_low: missed, 0.766732 mV (at most 0.5)
+- ota_gain at tt_rc_low: missed, 22.7189 dB (at least 50)
+- mirror_pole at tt_rc_low: missed, 11.10396 MHz (at least 40)
