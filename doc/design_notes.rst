@@ -117,3 +117,35 @@ The controller's synthesis hung in CI
 
 Ground current at tt with the passives low
    With resistors and capacitors at their low corner, the ground current at tt and 50 uA is 126.8 uA against the 120 uA that the specification sets at the typical corner (``make crossings`` at commit 19acaeb). Every branch follows 1/R: the bias and the 24-unit OTA tail (60 uA at tt) come from a beta multiplier on res_high_po, and the divider's 30 uA is 1.3 V across res_high_po, so the whole 106 uA at tt rises by the same ratio. Holding 120 uA there would need about 101 uA at tt. An 18-unit tail left psrr_100k at 25.4 dB at ss_hot (see above), and a divider at 23 uA would raise the fb input's source resistance by 30%, which by that ratio alone would take fb_pole from 40.9 MHz to about 31 MHz at ss_cold (an estimate, not simulated), so neither branch has the room. No attempt was simulated, and the miss stays listed.
+
+The load-dependent boost
+------------------------
+
+The figures in this section come from ``signoff sim signoff/swaldo.toml BENCH --corner CORNER`` with the drawn blocks extracted, on the working tree while designing, except where a note names a commit or a scratch deck. Failing versions are not committed, so those figures cannot be reproduced from this tree.
+
+The first boost cost 1.3 dB of DC rejection at ss_hot
+   The first cut fed Mb's current through an NMOS mirror divided by five and a PMOS mirror into the OTA's reference, with I0 at two bias units. psrr_100k at ss_hot rose from 26.6 to 33.1 dB, but psrr_dc fell from 50.0 to 48.7 dB. The boosted tail of 220 uA pushes the input pair into moderate inversion, so the OTA's gain at 5 mA fell from 38.8 to 37.3 dB (``--schematic`` probes of gm1, gds2 and gds4), and at 1.62 V and 85 C the pass device has only 0.32 V across it, so the gate must move 1.15 V for each volt of vin. Lengthening the mirror from 2 to 3 um raised psrr_dc at ss_hot to 51.3 dB (``--schematic``). A larger boost then raised it further, because it brings the mirror's diode node down toward the gate at 5 mA: 52.3 dB at five times Mb's current and 54.5 dB at seven.
+
+The boost through two mirrors was too slow for the load step
+   With the PMOS mirror of the first cut at 8/8 um, the undershoot at ss_hot was 212 mV against the 200 mV limit. At 50 uA of load Mb carries 0.67 uA, so the PMOS mirror's node ran on 0.13 uA into about 1 pF, a pole near 0.6 MHz, and the tail lagged the gate by hundreds of nanoseconds. Devices of 1/1 um brought the undershoot to 170 mV. The boost now enters at the OTA's tail node through one NMOS mirror (the tail node became a port of the drawn amplifier), which with the 3 um mirror and 2.5 bias units gave 153 mV, and seven times Mb's current gave 143 mV.
+
+A port name shorted the supply comparator's tail
+   The bias block's new port for the OTA tail was first called tail, which is also the name of the supply-good comparator's own tail node inside the block, so the two nodes were joined. The ota bench caught it, because its nodeset for that internal node no longer parsed. The port is now ota_tail. The figures taken with the short were discarded.
+
+A check of the found code missed a reference still rising
+   The first mend of the late reference re-decided the found code and the code above it after each search, and searched again if either decision disagreed. With the reference ramping from 0.6 vref to vref over 30 us and the input skewed -8 mV, the calibrated output at ss_cold was still 1.86 mV off (trim bench on the working tree after commit e019fa0), against 1.5 mV. A successive-approximation result follows the reference at the end of its own search, so a check 2 us later agrees with it. The controller now repeats the search until two searches in a row give the same code, at most four times, which adds one search (6 us) to every power-up.
+
+The released circuit misses the late reference that keeps rising
+   The trim bench's late reference used to be fully up before the first trial. With the new late case (the reference ramping from 0.6 vref at 3.5 us to vref at 33.5 us, input skewed -8 mV), the released circuit at commit 12dfa3b calibrated 2.13 mV away from the on-time run at ss_cold and 2.10 mV at ss_hot, against 1.5 mV, and 0.84 mV at tt and 0 at ff_hot. Those runs used a scratch copy of that commit with only the trim bench's reference and skews changed. The cause is the OTA's common-mode dependence. At ss_cold a search run with vref at 0.84 V lands 7 codes away from one at 1.2 V (a scratch deck of operating points on that commit).
+
+No share of Mbd's current holds the trim weight at every corner
+   The DAC's unit should follow gm1 as the tail grows, but gm1 at the 5 mA tail is 3.98 times its value at I0 at ss_cold and 2.69 times at ff_hot (``--schematic`` probes). The tail's own ratio differs more, 9.2 against 6.0, because I0 follows the bias and grows with temperature while the boost follows the load. A DAC boost proportional to the load cannot follow both, so the trim bench's 5 mA case errs low at ss_cold and high at ff_hot. Mbd's current divided by 25 gave -2.32 and -0.01 mV there, by 20 gave -1.87 and +0.75 mV, by 16 gave -1.11 and +1.81 mV, and by 17.4 gave -1.42 and +1.39 mV. The divider is 17.4. At 1 mA, where gm1 grows almost in step with the tail, the same case is 1.74 mV off at ss_cold, which the bench prints and no row judges.
+
+One finger per replica spreads 7.5% at light load
+   Mb and Mbd are each one of Mp's 12/0.6 um fingers. At 50 uA the pass device runs in weak inversion, where a replica's current moves by its threshold mismatch over n times the thermal voltage, a sigma near 7.5% at ff_hot. Over 10 samples the pass bench's worst distance from I(Mp)/120 was 15.8% at ff_hot, against 15%, and 12.8% at ss_cold. At 5 mA the spread is 2% to 3%. Two fingers each gave 11.4% at ff_hot and 9.4% at ss_cold, but would double the 84 uA that the replicas draw at 5 mA. The replicas stay at one finger, the size that the boost's design review set, and the row is listed as open.
+
+The model powered up with cal unknown
+   The model's supply-good flag starts at 0 with no edge, so in Icarus the controller's outputs stay unknown until its first clock edge. Its gate selection treated an unknown cal as a closed loop, the output rose toward vin for 250 ns and the Miller capacitor charged far off its operating point. The model now treats an unknown cal as calibrating, as the reset state does in the circuit.
+
+A calibration took three searches in one CI run
+   In the CI run of commit b34ca44, the trim bench's run as drawn at ss_cold took three searches (codes 33, then 31 and 31), where every other run of the same deck took two. Three reruns of that deck on the same netlists and the same controller library all took two, and the failing run's transient had 9206 points against 7394, so a transient with d_cosim is not exactly repeatable on this machine, and a decision a fraction of a step from its threshold can go either way. The controller did what it must, but the loop closed at 22.5 us, inside the bench's 50 uA window at 22 to 24 us, and trim_skew read 117.6 mV. The trim bench's windows now start at 32 us, after the longest calibration of four searches. A third search also puts the power-up near 24 us at ss_cold, past the 20 us of row startup. ngspice's transient has no device noise, so the benches cannot show how often comparator noise adds a search to a part whose offset sits at a decision threshold.
