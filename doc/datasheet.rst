@@ -1,7 +1,7 @@
 swaldo datasheet
 ================
 
-swaldo is a capless low-dropout regulator for the VCO and PLL supply of a 2.4 GHz radio, on SKY130. It holds 1.30 V from a 1.62 to 1.98 V rail for loads from 50 uA to 5 mA with 200 pF of on-chip MIM capacitance at its output, so it needs no pin or external capacitor. A five-transistor error amplifier drives a PMOS pass device, and the loop is Miller-compensated through a MOS nulling resistor that is biased from a replica of the pass current, so that its zero follows the output pole over the whole load range. At every rise of ``en``, and whenever the rail comes up with ``en`` high, a successive-approximation controller trims the error amplifier's offset with a 6-bit current DAC before the loop closes.
+swaldo is a capless low-dropout regulator for the VCO and PLL supply of a 2.4 GHz radio, on SKY130. It holds 1.30 V from a 1.62 to 1.98 V rail for loads from 50 uA to 5 mA with 200 pF of on-chip MIM capacitance at its output, so it needs no pin or external capacitor. A five-transistor error amplifier drives a PMOS pass device, and the loop is Miller-compensated through a MOS nulling resistor that is biased from a replica of the pass current, so that its zero follows the output pole over the whole load range. The error amplifier's tail current also follows the load, so that the loop is fast and rejects the rail well at 5 mA while the regulator draws under 90 uA at 50 uA. At every rise of ``en``, and whenever the rail comes up with ``en`` high, a successive-approximation controller trims the error amplifier's offset with a 6-bit current DAC before the loop closes.
 
 Ports
 -----
@@ -68,17 +68,19 @@ Operating conditions
      - see below for lighter loads
    * - Reference vref
      - 1.20 V
-     - may rise after ``en``
+     - may rise after ``en``, tested ramping from 0.6 vref to vref over 30 us (trim bench)
    * - Clock clk
      - 2 MHz
-     - may stop once ``ready`` is high
+     - runs from each rise of ``en``, and after each fall of the supply-good flag, until ``ready`` is high, and may stop after that
 
 The corners of every figure below are tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high); ss_hot (ss, 1.62 V, 85 C, high); and ff_hot (ff, 1.98 V, 85 C, low).
 
 Operation
 ---------
 
-While ``en`` is low, or while the bias, the rail (above 1.52 V rising and 1.44 V falling, within 9 mV over the four corners, bias bench in the run of the figures table) or the reference (above 22/43 of vin) is not up, the controller is held in reset, the pass device is held off and ``vout`` falls to 0 V. Once all three are up, the controller counts four clocks, then tests one trim bit every two clocks from the MSB down. For each bit the error amplifier's inputs are shorted to ``vref``, its output is equalised to its mirror's diode node, released, and compared with it by a StrongARM latch half a clock later. After the LSB, ``cal`` falls, the loop closes, ``ready`` rises and the controller stops its own clock. A fall of ``en`` or of the internal ``bias_ok`` starts a new calibration.
+While ``en`` is low, or while the bias, the rail (above 1.52 V rising and 1.44 V falling, bias bench in the run of the figures table) or the reference (above 22/43 of vin) is not up, the controller is held in reset, the pass device is held off and ``vout`` falls to 0 V. Once all three are up, the controller counts four clocks, then searches for the trim code, testing one bit every two clocks from the MSB down. For each bit the error amplifier's inputs are shorted to ``vref``, its output is equalised to its mirror's diode node, released, and compared with it by a StrongARM latch half a clock later. The search is repeated at once until two searches in a row give the same code, so a reference that is still settling is followed to its final value. After the second search, or the fourth if the code keeps moving, ``cal`` falls, the loop closes, ``ready`` rises and the controller stops its own clock. A fall of ``en`` or of the internal ``bias_ok`` starts a new calibration.
+
+The controller leaves reset only on clock edges. If clk is stopped when ``en`` rises again or the rail recovers, the controller stays in reset, the pass device stays off and ``vout`` stays at 0 V until the clock runs. The clock must therefore run from each rise of ``en``, and after each fall of the supply-good flag, until ``ready`` is high.
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +92,36 @@ While ``en`` is low, or while the bias, the rail (above 1.52 V rising and 1.44 V
      - up to 2 us
    * - Reset release and settling
      - 6 clocks, 3 us
-   * - Six bits, two clocks each
-     - 6 us
+   * - Two searches of six bits, two clocks each
+     - 12 us
    * - From ``en`` to ``vout`` within 1% of its final value (row startup)
-     - 11.5 us worst, at ss_cold
+     - 17.9 us worst, at ss_cold, with two searches
 
 .. image:: powerup.png
+
+Error amplifier current
+-----------------------
+
+The error amplifier's tail current follows the load. Two replicas of the pass device, Mb and Mbd, are each the size of one of its 120 fingers of 12/0.6 um. They share its gate and source and have their drains held at ``vout`` by cascodes, so each carries I(Mp)/120. Seven times Mb's current joins the tail's fixed part I0, and Mbd's current divided by 17.4 joins the trim DAC's reference, so that the trim step follows gm1 as the tail grows. While calibrating, the pass device is held off, so both replicas carry nothing and the code is found at I0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity at tt
+     - 50 uA
+     - 5 mA
+     - Run
+   * - OTA tail current
+     - 40.2 uA
+     - 306 uA
+     - model bench block runs
+   * - Ground current, load excluded
+     - 88.8 uA
+     - 622 uA
+     - startup bench
+
+I0 is 37.3 uA at tt in the same block runs. At 5 mA the boost accounts for about 360 uA of the 622 uA of ground current at tt: the tail's boosted part of 268 uA from the block runs, and an estimate of about 85 uA for the two replicas, each carrying I(Mp)/120 (the pass bench puts the ratio within 0.5% of 1 at 5 mA, and Mp carries about 5.1 mA with the divider and the replica chain), and of about 5 uA for the DAC's share and its mirror. Each search takes 6 us, so a calibration that needs a third search, when the code moves or a decision sits at its threshold, adds 6 us to the power-up.
 
 Figures
 -------
@@ -109,9 +135,9 @@ Every row of the specification and every row that the project adds is listed her
 - routed layout: the controller after the OpenROAD flow on sky130_fd_sc_hd.
 
 .. figures table begins
-.. Written by doc/datasheet_table.py from the report of .ci/run at commit bf1f6ca, signoff run signoff/swaldo.toml; edit the generator, not the table.
+.. Written by doc/datasheet_table.py from the report of .ci/run at commit 2577293, signoff run signoff/swaldo.toml; edit the generator, not the table.
 
-All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.toml``. "Where" is the corner, and the mismatch sample where the row has samples.
+All figures come from ``.ci/run at commit 2577293, signoff run signoff/swaldo.toml``. "Where" is the corner, and the mismatch sample where the row has samples.
 
 .. list-table::
    :header-rows: 1
@@ -127,98 +153,98 @@ All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.to
    * - function_tt
      - Output error after power-up calibration, typical corner
      - ≤ 12 mV
-     - 2.353 mV
+     - 1.794 mV
      - tt
      - extracted
      - met
    * - function
      - Output error after power-up calibration, every corner
      - ≤ 12 mV
-     - 10.28 mV
+     - 8.494 mV
      - ff_hot
      - extracted
      - met
    * - startup
      - Calibrated and within 1% of final value after enable
      - ≤ 20 us
-     - 11.45 us
+     - 17.9 us
      - ss_cold
      - extracted
      - met
    * - phase_margin
      - Loop phase margin, 50 uA to 5 mA, extracted core
      - ≥ 45 deg
-     - 59.69 deg
-     - tt
+     - 59.4 deg
+     - ff_hot
      - extracted
      - met
    * - phase_margin_55
      - Loop phase margin, 50 uA to 5 mA, extracted core
      - ≥ 55 deg
-     - 59.69 deg
-     - tt
+     - 59.4 deg
+     - ff_hot
      - extracted
      - met (stretch)
    * - psrr_dc
      - Supply rejection at DC, 5 mA
      - ≥ 50 dB
-     - 50.05 dB
+     - 54.55 dB
      - ss_hot
      - extracted
      - met
    * - psrr_100k
      - Supply rejection at 100 kHz, 5 mA
      - ≥ 26 dB
-     - 26.62 dB
+     - 34.48 dB
      - ss_hot
      - extracted
      - met
    * - psrr_1m
      - Supply rejection at 1 MHz, 5 mA
      - ≥ 20 dB
-     - 7.096 dB
+     - 14.52 dB
      - ss_hot
      - extracted
      - not met (stretch)
    * - accuracy
      - Output error after calibration, full line and load range, mismatch
      - ≤ 12 mV
-     - 11.37 mV
-     - ff_hot, sample 5
+     - 9.762 mV
+     - ff_hot, sample 2
      - extracted
      - met
    * - accuracy_untrimmed
      - Output error with the trim at mid-scale, printed beside row accuracy
      - ≤ 12 mV
-     - 11.29 mV
-     - ff_hot, sample 2
+     - 8.484 mV
+     - ff_hot, sample 6
      - extracted
      - met (stretch)
    * - undershoot
      - Undershoot for a 0.1 to 5 mA step with a 200 ns edge
      - ≤ 200 mV
-     - 176.7 mV
+     - 143.1 mV
      - ss_hot
      - extracted
      - met
    * - ground_current
      - Ground current at 50 uA load, load excluded
      - ≤ 120 uA
-     - 106.4 uA
+     - 88.85 uA
      - tt
      - extracted
      - met
    * - bias_startup
      - Bias within 10% of final value after the supply or enable rises
      - ≤ 2 us
-     - 1.365 us
+     - 1.471 us
      - ss_cold
      - schematic
      - met
    * - model_agreement
      - Model against transistors, output ripple for a 100 kHz supply tone
      - ≤ 3 dB
-     - 0.708 dB
+     - 0.715 dB
      - ff_hot
      - model against extracted
      - met
@@ -239,14 +265,14 @@ All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.to
    * - flow_setup_slack
      - Controller setup slack, slow and fast corners, 5% derate
      - ≥ 0 ns
-     - 9.735 ns
+     - 9.705 ns
      - one run, no analog corner
      - routed layout
      - met
    * - flow_hold_slack
      - Controller hold slack, slow and fast corners, 5% derate
      - ≥ 0 ns
-     - 0.0748 ns
+     - 0.1087 ns
      - one run, no analog corner
      - routed layout
      - met
@@ -260,22 +286,36 @@ All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.to
    * - trim_skew
      - Calibrated output with the input pair skewed 5 mV either way, against the part as drawn
      - ≤ 1.5 mV
-     - 0.1062 mV
+     - 0.4575 mV
+     - ss_cold
+     - extracted
+     - met
+   * - trim_skew_5ma
+     - Output at 5 mA after calibrating with the input pair skewed +5 mV, against the part as drawn
+     - ≤ 1.5 mV
+     - 1.419 mV
      - ss_cold
      - extracted
      - met
    * - trim_step
      - Trim step at the OTA input
      - ≤ 0.5 mV
-     - 0.3846 mV
+     - 0.3611 mV
      - tt
+     - extracted
+     - met
+   * - ota_trim_step
+     - Trim step at the OTA input, from the error amplifier with its bias and DAC at the balance point
+     - ≤ 0.5 mV
+     - 0.3695 mV
+     - ss_cold
      - extracted
      - met
    * - trim_range
      - Trim range at the OTA input, either way
      - ≥ 8 mV
-     - 12.12 mV
-     - tt
+     - 11.07 mV
+     - ff_hot
      - extracted
      - met
    * - s1_pole
@@ -295,14 +335,14 @@ All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.to
    * - trim_comparator
      - Calibrated output with the comparator's input device 3 sigma off either way, against the comparator as drawn
      - ≤ 0.5 mV
-     - 0.8497 mV
-     - ss_cold
+     - 0.7554 mV
+     - ff_hot
      - extracted
      - open
    * - trim_late_reference
      - Calibrated output with the reference rising after en, against the reference on time
      - ≤ 1.5 mV
-     - 1e-07 mV
+     - 2.37e-06 mV
      - tt
      - extracted
      - met
@@ -323,42 +363,63 @@ All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.to
    * - ota_gain
      - Error amplifier DC gain over the pass device's whole gate range
      - ≥ 50 dB
-     - 16.3 dB
+     - 18.32 dB
      - ff_hot
      - extracted
      - open
    * - mirror_pole
      - Error amplifier mirror pole
      - ≥ 40 MHz
-     - 21.98 MHz
+     - 9.007 MHz
      - ss_hot
      - extracted
      - open
    * - fb_pole
      - Pole of the fb input with the divider's source resistance
      - ≥ 40 MHz
-     - 40.87 MHz
+     - 41.6 MHz
      - ss_cold
+     - extracted
+     - met
+   * - accuracy_3sigma
+     - Output error after calibration, full line and load range, mean plus three sigma over mismatch
+     - ≤ 12 mV
+     - 10.42 mV
+     - ff_hot, 3sigma of 30 samples
      - extracted
      - met
    * - phase_margin_mismatch
      - Phase margin from 50 uA to 5 mA over mismatch
      - ≥ 45 deg
-     - 55.71 deg
-     - ss_cold, sample 6
+     - 58.67 deg
+     - ff_hot, sample 10
      - extracted
      - met
    * - rz_tracking
      - Rz gm(Mp) within 30% of its aim of 9.4 from 50 uA to 5 mA, over mismatch
      - ≤ 30 %
-     - 46.86 %
-     - ss_cold, sample 6
+     - 42.77 %
+     - ss_cold, sample 7
      - extracted
+     - open
+   * - replica_ratio
+     - Boost replicas Mb and Mbd against Mp, I(Mb) 120/I(Mp) from 50 uA to 5 mA, distance from 1
+     - ≤ 15 %
+     - 3.995 %
+     - ff_hot
+     - schematic
+     - met
+   * - replica_ratio_mismatch
+     - Boost replicas against Mp from 50 uA to 5 mA over mismatch, distance from 1
+     - ≤ 15 %
+     - 15.76 %
+     - ff_hot, sample 4
+     - schematic
      - open
    * - model_psrr_100k
      - Supply rejection of the model at 100 kHz, 5 mA
      - ≥ 26 dB
-     - 26.17 dB
+     - 34.15 dB
      - ss_hot
      - model
      - met
@@ -367,14 +428,14 @@ All figures come from ``.ci/run at commit bf1f6ca, signoff run signoff/swaldo.to
 
 Rows marked open are listed with their figures in ``signoff/pending``, and the attempts at each are described in ``doc/design_notes.rst``. Stretch rows gate nothing.
 
-Each curve below names in its caption the script, commit and corners that drew it. The supply-rejection, loop, power-up and load-step curves and the figures outside the rated range were drawn at commit 31cf10a, before the comparator's kickback fix (commit dfe60bd). The circuit did not change between that commit and commit 4492430, whose CI run gave 60.2 degrees of phase margin, 11.40 mV of accuracy and 176.68 mV of undershoot, against 59.7 degrees, 11.37 mV and 176.67 mV in the table above. Its function, start-up and supply-rejection figures at 100 kHz and below were the same to every printed digit.
+Each curve below names in its caption the script, commit and corners that drew it. They were drawn at commit 2814a21, whose circuits and benches are those of the run of the figures table.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
 .. image:: psrr.png
 
-Rejection is lowest at ss_hot and 5 mA. Above about 1 MHz the loop gain is gone and the ripple reaches ``vout`` through the pass device's gate capacitance, so between 5 and 10 MHz at 5 mA the rejection dips slightly below 0 dB at every corner plotted (-1.4 dB at tt, curves at commit 31cf10a), which means the rail's ripple there is passed through, slightly amplified.
+Rejection is lowest at ss_hot and 5 mA, where the pass device has only 0.32 V across it. At 50 uA the tail is close to I0, so the loop gain at 100 kHz is lower than at 5 mA, and the rejection there is 25.4 dB at ss_hot and 27.7 dB at tt (curves at commit 2814a21). The specification sets the 100 kHz row at 5 mA only. Above about 5 MHz the loop gain is gone and the ripple reaches ``vout`` through the pass device's gate capacitance, so between 10 and 20 MHz at 5 mA the rejection dips below 0 dB at every corner plotted (-4.4 dB at tt), which means the rail's ripple there is passed through, slightly amplified.
 
 Loop gain
 ~~~~~~~~~
@@ -391,14 +452,14 @@ Accuracy over mismatch
 
 .. image:: accuracy_100.png
 
-The histogram holds 100 mismatch samples of the accuracy bench at ss_cold and ff_hot, trimmed and at the mid-scale code, from ``make accuracy-100`` (``doc/accuracy_100.rst`` names its run, commit 584fb67, before the comparator's kickback fix). The error amplifier's offset is small enough that the trim changes little. Most of the error at ff_hot and 50 uA is the error amplifier's systematic offset where its gain is lowest.
+The histogram holds 100 mismatch samples of the accuracy bench at each of the four corners, trimmed and at the mid-scale code, from ``make accuracy-100`` (``doc/accuracy_100.rst`` names its run, commit 2b353c1). At ff_hot the trimmed error is 8.44 mV mean with a sigma of 0.63 mV, so mean plus three sigma is 10.32 mV, and the worst of the 100 samples is 9.76 mV. Most of that error is the error amplifier's systematic offset at 50 uA, where the gate sits 0.16 V below vin and the amplifier's gain is lowest. The trim nulls the offset with the amplifier's output at its diode node, so it cannot remove that part, and the trimmed error at ff_hot is 0.3 mV above the mid-scale code's. At the other corners the trimmed error is 3 mV or less.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: model_ripple.png
 
-The model in ``model/swaldo_model.sv`` is for your system simulations. It takes ``vin``, ``vref`` and the load current as real values and ``en`` and ``clk`` as logic, and runs the controller's own RTL. Its error amplifier is gm1 with its output conductance, input offset and trim step; the pass device follows a law whose gm and gds match the transistors at 50 uA and 5 mA; Rz follows the pass current; and it steps the gate, the Miller capacitor and the output with a fixed 50 ps step. The model bench (``benches/model.py``) takes every parameter from block simulations at the corner being run, then compares the model's 100 kHz ripple with the transistors'. The model's comparator has no offset of its own, so its calibrated code can differ from the transistors' by a few steps: 36 against 31 at tt in the run of the figures table.
+The model in ``model/swaldo_model.sv`` is for your system simulations. It takes ``vin``, ``vref`` and the load current as real values and ``en`` and ``clk`` as logic, and runs the controller's own RTL. Its error amplifier's tail is I0 plus a fixed share of the pass current, its gm1 follows the tail as a power law through its values at I0 and at 5 mA, and its trim step follows the DAC's unit current over gm1, with the unit current growing in line with the pass current. The amplifier also has its output conductance and input offset. The pass device follows a law whose gm and gds match the transistors at 50 uA and 5 mA, Rz follows the pass current, and the model steps the gate, the Miller capacitor and the output with a fixed 50 ps step. The model bench (``benches/model.py``) takes every parameter from block simulations at the corner being run, then compares the model's 100 kHz ripple with the transistors'. The model's comparator has no offset of its own, so its calibrated code can differ from the transistors' by a few steps: 31 against 31 at tt in the run of the figures table.
 
 Layout
 ~~~~~~
@@ -410,7 +471,7 @@ Layout
 Outside the specified range
 ---------------------------
 
-Below 50 uA of load the loop stays stable, but with no load at ss_cold its phase margin falls to 44.6 degrees, under the 45 degrees that the specification asks from 50 uA. Phase margin at 0 and 10 uA, from ``doc/plots/out_of_range.py`` at commit 31cf10a (loop deck of ``doc/plots/loop_light.sp``, drawn blocks extracted, no mismatch):
+Below 50 uA of load the loop stays stable, and the phase margin stays above 45 degrees down to no load at every corner. Phase margin at 0 and 10 uA, from ``doc/plots/out_of_range.py`` at commit 2814a21 (loop deck of ``doc/plots/loop_light.sp``, drawn blocks extracted, no mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -420,23 +481,23 @@ Below 50 uA of load the loop stays stable, but with no load at ss_cold its phase
      - 0 uA
      - 10 uA
    * - tt
-     - 52.4 deg at 2.00 MHz
-     - 55.0 deg at 2.12 MHz
+     - 53.7 deg at 1.67 MHz
+     - 56.5 deg at 1.77 MHz
    * - ss_cold
-     - 44.6 deg at 2.13 MHz
-     - 49.2 deg at 2.30 MHz
+     - 47.6 deg at 1.81 MHz
+     - 53.2 deg at 1.96 MHz
    * - ss_hot
-     - 56.8 deg at 1.44 MHz
-     - 57.8 deg at 1.56 MHz
+     - 57.5 deg at 1.19 MHz
+     - 59.7 deg at 1.29 MHz
    * - ff_hot
-     - 81.1 deg at 0.68 MHz
-     - 76.8 deg at 0.95 MHz
+     - 77.4 deg at 0.69 MHz
+     - 72.8 deg at 0.93 MHz
 
-At ff_hot and light load the output also rises, to 1.3255 V with no load and 1.3195 V at 10 uA with the mid-scale code, because the gate then sits close to vin, where the error amplifier's gain is 28 to 31 dB.
+At ff_hot and light load the output also rises, to 1.3210 V with no load and 1.3160 V at 10 uA with the mid-scale code, because the gate then sits close to vin, where the error amplifier's gain is lowest.
 
-Noise is not part of the specification and is not checked. ngspice has no periodic noise analysis, so the figure is an estimate from ``.noise`` of the regulating loop alone, at tt with the trim at mid-scale and the calibration's clocked parts left out (``benches/noise.sp``, run by ``doc/plots/out_of_range.py`` at commit 31cf10a, the reference's source resistance made noiseless): 21.2 uV rms from 10 Hz to 1 MHz at 5 mA and 21.6 uV rms at 50 uA, and 21.6 nV/sqrt(Hz) at 100 kHz at both loads.
+Noise is not part of the specification and is not checked. ngspice has no periodic noise analysis, so the figure is an estimate from ``.noise`` of the regulating loop alone, at tt with the trim at mid-scale and the calibration's clocked parts left out (``benches/noise.sp``, run by ``doc/plots/out_of_range.py`` at commit 2814a21, the reference's source resistance made noiseless): 17.8 uV rms from 10 Hz to 1 MHz at 5 mA and 23.1 uV rms at 50 uA, and 18.9 and 22.5 nV/sqrt(Hz) at 100 kHz.
 
 The controller
 --------------
 
-The controller is synthesised from ``logic/swaldo_ctrl.sv`` on sky130_fd_sc_hd and placed and routed by the OpenROAD flow (``logic/flow/run.sh``, rows flow_setup_slack, flow_hold_slack and flow_route above). In the benches it runs with the transistors through d_cosim and Verilator, from the same RTL. Its leakage at the typical corner, from the flow's power report, is 0.63 nW (flow bench in the run of the figures table), which the ground-current figure leaves out because d_cosim draws no supply current; it is negligible beside the 106 uA of the analog blocks.
+The controller is synthesised from ``logic/swaldo_ctrl.sv`` on sky130_fd_sc_hd and placed and routed by the OpenROAD flow (``logic/flow/run.sh``, rows flow_setup_slack, flow_hold_slack and flow_route above). In the benches it runs with the transistors through d_cosim and Verilator, from the same RTL. Its leakage at the typical corner, from the flow's power report, is 0.82 nW (flow bench in the run of the figures table), which the ground-current figure leaves out because d_cosim draws no supply current. It is negligible beside the 88.8 uA of the analog blocks.

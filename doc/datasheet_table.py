@@ -17,7 +17,7 @@ END = ".. figures table ends"
 TAGS = {
     "startup": "extracted", "loop": "extracted", "psrr": "extracted", "accuracy": "extracted",
     "loadstep": "extracted", "trim": "extracted", "drift": "extracted", "ota": "extracted",
-    "dac": "extracted", "bias": "schematic", "calsw": "schematic", "model": "model",
+    "dac": "extracted", "bias": "schematic", "calsw": "schematic", "pass": "schematic", "model": "model",
     "logic": "RTL", "flow": "routed layout",
 }
 ROW_TAGS = {"model_agreement": "model against extracted"}

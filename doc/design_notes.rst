@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the regulator, with its cause and the fix that is now in the netlists. A figure that describes a failing version comes from a run made while designing, with ``signoff sim`` on a scratch copy of the repository or on a scratch deck, neither of which is committed, so it cannot be reproduced from this tree. A figure that describes the design as it then stood names its run (the first notes' figures come from the CI run of commit 13b9b4b, or from ``make blocks`` at commit 41f332b where a note says so). The present design's figures are those of the CI run of commit bf1f6ca that the README and the datasheet name.
+Each note is a failure met while building the regulator, with its cause and the fix that is now in the netlists. A figure that describes a failing version comes from a run made while designing, with ``signoff sim`` on a scratch copy of the repository or on a scratch deck, neither of which is committed, so it cannot be reproduced from this tree. A figure that describes the design as it then stood names its run (the first notes' figures come from the CI run of commit 13b9b4b, or from ``make blocks`` at commit 41f332b where a note says so). The present design's figures are those of the CI run that the README and the datasheet name.
 
 Pass device and loop
 --------------------
@@ -116,7 +116,7 @@ The controller's synthesis hung in CI
    In the first CI run of the flow bench, yosys waited for ABC for 30 minutes at 0% CPU, and the bench timed out. The flow script had pointed TMPDIR at its work folder, 46 characters deep under ``build/signoff``. ABC echoes the command that sources its script from that folder, and with no terminal (CI runs with an empty environment, so TERM is unset) it breaks an echo longer than about 60 columns, so yosys never saw the line that it waits for. Both runs with TERM unset and a TMPDIR that deep hung (the CI run and one by hand), and the same synthesis with the system's /tmp finished in 6 s. The synthesis step now runs with TMPDIR at /tmp, and the other steps keep their scratch files in the work folder.
 
 Ground current at tt with the passives low
-   With resistors and capacitors at their low corner, the ground current at tt and 50 uA is 126.8 uA against the 120 uA that the specification sets at the typical corner (``make crossings`` at commit 19acaeb). Every branch follows 1/R: the bias and the 24-unit OTA tail (60 uA at tt) come from a beta multiplier on res_high_po, and the divider's 30 uA is 1.3 V across res_high_po, so the whole 106 uA at tt rises by the same ratio. Holding 120 uA there would need about 101 uA at tt. An 18-unit tail left psrr_100k at 25.4 dB at ss_hot (see above), and a divider at 23 uA would raise the fb input's source resistance by 30%, which by that ratio alone would take fb_pole from 40.9 MHz to about 31 MHz at ss_cold (an estimate, not simulated), so neither branch has the room. No attempt was simulated, and the miss stays listed.
+   With resistors and capacitors at their low corner, the ground current at tt and 50 uA is 126.8 uA against the 120 uA that the specification sets at the typical corner (``make crossings`` at commit 19acaeb). Every branch follows 1/R: the bias and the 24-unit OTA tail (60 uA at tt) come from a beta multiplier on res_high_po, and the divider's 30 uA is 1.3 V across res_high_po, so the whole 106 uA at tt rises by the same ratio. Holding 120 uA there would need about 101 uA at tt. An 18-unit tail left psrr_100k at 25.4 dB at ss_hot (see above), and a divider at 23 uA would raise the fb input's source resistance by 30%, which by that ratio alone would take fb_pole from 40.9 MHz to about 31 MHz at ss_cold (an estimate, not simulated), so neither branch has the room. No attempt was simulated then. The boost closed the miss: with I0 at 37 uA the ground current at tt is 88.8 uA (the CI run that the README names), and 104.6 uA with the passives low (``make crossings`` at commit 2b353c1).
 
 The load-dependent boost
 ------------------------

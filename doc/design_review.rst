@@ -204,3 +204,68 @@ The first cut was reviewed once it met every transistor row at three corners. It
      - Leaves the model and the controller's bench unproven
      - The bias fault's second entry judges the model's own rejection at 100 kHz (row model_psrr_100k), and a controller that keeps a trial bit after a high ``cmp`` (tests/faults/fault-ctrl-keeps-bit.patch) must fail logic_bench.
      - faults check of the run of record (model_psrr_100k and logic_bench)
+
+Cases from the review of the released regulator
+-----------------------------------------------
+
+The released regulator (every row met at four corners, three blocks drawn) was reviewed again, with two decks run at tt. Figures marked *of record* come from the CI run of commit 2577293 that the README names, and the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R9
+     - A reference that has passed the reference-present trip but is still rising while the search runs. The search takes the code for the wrong common mode and never repeats it, and the trim bench's late reference was fully up before the first trial, so row trim_late_reference could not fail.
+     - Eats the accuracy margin
+     - The controller repeats the six-bit search until two searches in a row give the same code, at most four searches. A power-up with the reference on time takes one search more, 6 us.
+     - Trim bench, late case with the reference ramping from 0.6 vref to vref over 30 us and the input skewed -8 mV (row trim_late_reference, under 0.01 mV at every corner of record). The released circuit calibrated 2.13 mV off in that case at ss_cold (design notes). Controller bench cases with the offset moving during the searches (row logic_bench).
+   * - R10
+     - The clock stopped after ``ready``, as the datasheet allowed, then ``en`` cycled or the rail dipped. The reset synchroniser waits for clock edges, so ``cal`` stays high, S2 holds the gate at vin and the output stays at 0 V until the clock returns.
+     - Blocks the function in a documented condition
+     - The datasheet now requires clk from each rise of ``en``, and after each fall of the supply-good flag, until ``ready``, and says that the output stays off without it.
+     - Controller bench cases with the clock held low and held high after ``ready``, ``en`` cycled, ``ready`` low until the clock restarts and a full calibration after it (row logic_bench)
+   * - R11
+     - ff_hot at 50 uA, 100 samples: the trimmed error was 10.34 mV mean with a sigma of 0.57 mV, so mean plus three sigma was 12.05 mV against 12 mV, and the trim did worse than the mid-scale code. The OTA works 0.23 V off balance there, where its gain is lowest.
+     - Eats the accuracy margin
+     - The boost lets I0 fall from 60 to 37 uA at tt, which raises the mirror's diode node toward the gate at light load, and the mirror went to L = 3 um for gain.
+     - Row accuracy_3sigma, 30 samples at ff_hot (10.4 mV of record); ``make accuracy-100`` at all four corners (``doc/accuracy_100.rst``)
+
+Cases from the review of the load-dependent boost
+-------------------------------------------------
+
+The boost was reviewed before design work, from the plan and the released design, with operating-point and AC decks at ss_cold, ss_hot and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - B1
+     - Every corner at 5 mA after a +5 mV trim: as the tail grows the input pair leaves weak inversion, so gm1 grows 3 to 4 times while the tail grows 6 to 9 times. A DAC unit that followed the tail would leave about 6 mV at the output.
+     - Blocks the 5 mA trim case
+     - The DAC reference takes Mbd's current divided by 17.4, a share set from the trim bench's 5 mA case at the four corners. No single share fits every corner, because I0 grows with temperature while the boost does not (design notes), and ss_cold and ff_hot sit near the limit on either side.
+     - Trim bench, +5 mV calibration stepped to 0.3, 1 and 5 mA (row trim_skew_5ma, 1.42 mV at ss_cold and 1.39 mV at ff_hot of record)
+   * - B2
+     - fault-bias-quarter-ratio at ss_hot and 5 mA: with the boost supplying most of the tail, a quarter of I0 barely moves psrr_100k or the model's ripple, so both fault entries go uncaught.
+     - Breaks the faults check
+     - A new fault ties Mb's gate to vin in the pass cell: psrr_100k falls from 34.5 to 23.8 dB at ss_hot and the model's own figure from 34.2 to 23.2 dB (``signoff sim`` of the psrr and model benches at ss_hot on a patched copy). The quarter-ratio fault now aims at row ota_trim_step, the trim step that the error amplifier's bench measures with its bias and DAC, because the step at calibration grows as gm1 falls with I0. Its model twin stays listed in ``signoff/pending``, because no model row sees a quarter of I0.
+     - Faults check: fault-boost-off, fault-boost-off-model, fault-bias-quarter-ratio
+   * - B3
+     - ff_hot calibration with I0 cut to 30 to 40 uA: gm1 at calibration falls while the DAC's unit does not, so the trim step grows past 0.5 mV.
+     - Blocks trim_step
+     - The DAC reference is two thirds of vref/R (two of three units), in step with gm1 at I0.
+     - Trim bench (rows trim_step and trim_range, step 0.351 to 0.361 mV, range 11.1 mV or more of record) and the ota bench (row ota_trim_step, 0.354 to 0.369 mV of record)
+   * - B4
+     - Every corner: an Mb of another width than Mp's fingers falls in another model bin, and with its drain on a diode it sees another Vsd than Mp, so its share of I(Mp) drifts with load.
+     - Eats the trim and ground-current margins
+     - Mb and Mbd are each one of Mp's 12/0.6 um fingers, with their drains held at vout by cascodes on node B, the gate of Mzb, which became a port of the drawn Miller network.
+     - Pass bench, I(Mb)·120/I(Mp) and the same for Mbd from 50 uA to 5 mA (row replica_ratio at every corner, 4.0% at ff_hot of record; row replica_ratio_mismatch, 10 samples at ss_cold and ff_hot, open at ff_hot)

@@ -1,17 +1,20 @@
 # swaldo
 
-swaldo is a capless low-dropout regulator for the VCO and PLL supply of a 2.4 GHz radio on SKY130. It holds 1.30 V from a 1.62 to 1.98 V rail for loads from 50 uA to 5 mA, with 200 pF of on-chip MIM capacitance at its output. The loop is a five-transistor OTA driving a PMOS pass device, Miller-compensated through a MOS nulling resistor that is biased from a replica of the pass current, so that its zero follows the output pole over the whole load range. At every rise of `en`, and whenever the rail comes up with `en` high, a SystemVerilog controller trims the OTA's offset with a 6-bit successive-approximation search before the loop closes.
+swaldo is a capless low-dropout regulator for the VCO and PLL supply of a 2.4 GHz radio on SKY130. It holds 1.30 V from a 1.62 to 1.98 V rail for loads from 50 uA to 5 mA, with 200 pF of on-chip MIM capacitance at its output. The loop is a five-transistor OTA driving a PMOS pass device, Miller-compensated through a MOS nulling resistor that is biased from a replica of the pass current, so that its zero follows the output pole over the whole load range. Two more replicas, each the size of one finger of the pass device, make the OTA's tail current and the trim DAC's unit current follow the load, so the loop is fast and rejects the rail well at 5 mA while it draws little at 50 uA. At every rise of `en`, and whenever the rail comes up with `en` high, a SystemVerilog controller trims the OTA's offset with 6-bit successive-approximation searches, repeated until two agree, before the loop closes.
 
 ```
   en ───► bias ──ib──► OTA ◄── DAC ◄── trim[5:0]
             │ bias_ok   │ inp ◄── S3 ◄── fb (vref while calibrating)
-            │           │ inn ◄── vref
-            │           │ out ── S1 ──► gate ──► pass (Mp, Mrep) ──► vout ──┬── divider ──► fb
-            │           │               │   S2 holds Mp off while           ├── 200 pF
-            │           │               │   calibrating                     │
-            │           │               └── Cc ── X ── Mz ──────────────────┘
-            │           │                          (Mz biased by Mzb from the replica current)
-            │           └─ out, diode ──► StrongARM ──► cmp
+            │  ▲   ▲    │ inn ◄── vref
+            │  │   │    │ tail ◄── boost, 7 I(Mb)
+            │  │   │    │ out ── S1 ──► gate ──► pass (Mp, Mrep, Mb, Mbd) ──► vout ──┬── divider ──► fb
+            │  │   │    │               │   S2 holds Mp off while                    ├── 200 pF
+            │  │   │    │               │   calibrating                              │
+            │  │   │    │               └── Cc ── X ── Mz ───────────────────────────┘
+            │  │   │    │                          (Mz biased by Mzb from the replica current)
+            │  │   │    └─ out, diode ──► StrongARM ──► cmp
+            │  │   └── I(Mb), to the OTA tail
+            │  └── I(Mbd), to the DAC reference
   clk ───► controller ◄── cmp, bias_ok
             └──► cal, eq, strobe, trim[5:0], ready
 ```
@@ -38,7 +41,7 @@ These targets run outside CI:
 | `make layout` | Runs each script in `layout/` with Magic and writes `build/gds/CELL.gds` |
 | `make plots` | Writes the layout pictures in `doc/` from the GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make blocks` | Runs the block benches at each of the four corners |
-| `make accuracy-100` | Runs 100 mismatch samples of the accuracy bench at ss_cold and ff_hot and writes `doc/accuracy_100.rst` and its histogram (needs matplotlib) |
+| `make accuracy-100` | Runs 100 mismatch samples of the accuracy bench at each of the four corners and writes `doc/accuracy_100.rst` and its histogram (needs matplotlib) |
 | `make crossings` | Runs the regulator's benches and the block benches where the corners cross, from `runs/crossings.toml`, and writes `doc/crossings.rst` |
 | `make flow` | Runs the controller through the OpenROAD flow into `build/flow` and prints its slack, violations and leakage |
 | `make curves` | Runs the benches behind the datasheet's curves, draws them in `doc/`, and prints the phase margin and noise outside the rated range (needs matplotlib) |
@@ -58,68 +61,73 @@ These targets run outside CI:
 
 ## Results
 
-The figures below come from the CI run of commit bf1f6ca (`.ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/swaldo.toml` ended in SIGNOFF OPEN: everything that failed is on the pending list. The error amplifier, the Miller network and the trim DAC are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. "Worst" is the worst value over tt, ss_cold, ss_hot and ff_hot, and over 10 mismatch samples where the row has samples. The aims are the design review's margins, which are not locked. [doc/datasheet.rst](doc/datasheet.rst) lists every row, the project's own included, with its tag and run.
+The figures below come from the CI run of commit 2577293 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/swaldo.toml` ended in SIGNOFF OPEN. "Worst" is over tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where the row has them. The error amplifier, the Miller network and the trim DAC are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. The aims are the design review's margins for this release, which are not locked. [doc/datasheet.rst](doc/datasheet.rst) lists every row, the project's own included, with its tag and run.
 
 | Row | Limit | Aim | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function_tt, output error after calibration | at most 12 mV | | 2.35 mV | tt | met |
-| function, output error after calibration | at most 12 mV | | 10.3 mV | ff_hot, 50 uA | met |
-| startup, calibrated and within 1% after enable | at most 20 us | | 11.5 us | ss_cold | met |
-| phase_margin, 50 uA to 5 mA | at least 45 deg | at least 55 deg | 59.7 deg | tt | met, aim met |
-| psrr_dc at 5 mA | at least 50 dB | at least 56 dB | 50.0 dB | ss_hot | met, aim missed |
-| psrr_100k at 5 mA | at least 26 dB | at least 30 dB | 26.6 dB | ss_hot | met, aim missed |
-| psrr_1m at 5 mA (stretch) | at least 20 dB | | 7.1 dB | ss_hot | not met |
-| accuracy, full line and load range | at most 12 mV | at most 6 mV | 11.4 mV | ff_hot, sample 5 | met, aim missed |
-| undershoot, 0.1 to 5 mA in 200 ns | at most 200 mV | at most 150 mV | 177 mV | ss_hot | met, aim missed |
-| ground_current at 50 uA | at most 120 uA | | 106 uA | tt | met |
-| bias_startup | at most 2 us | | 1.37 us | ss_cold | met |
-| model_agreement, 100 kHz ripple of the model against the transistors | at most 3 dB | | 0.71 dB | ff_hot | met |
+| function_tt, output error after calibration | at most 12 mV | | 1.79 mV | tt | met |
+| function, output error after calibration | at most 12 mV | | 8.49 mV | ff_hot, 50 uA | met |
+| startup, calibrated and within 1% after enable | at most 20 us | | 17.9 us | ss_cold | met |
+| phase_margin, 50 uA to 5 mA | at least 45 deg | | 59.4 deg | ff_hot | met |
+| phase_margin_mismatch, 10 samples at ss_cold, ss_hot and ff_hot (project row) | at least 45 deg | at least 55 deg | 58.7 deg | ff_hot | met, aim met |
+| psrr_dc at 5 mA | at least 50 dB | at least 52 dB | 54.5 dB | ss_hot | met, aim met |
+| psrr_100k at 5 mA | at least 26 dB | at least 30 dB | 34.5 dB | ss_hot | met, aim met |
+| psrr_1m at 5 mA (stretch) | at least 20 dB | printed, near 14 dB | 14.5 dB | ss_hot | not met |
+| accuracy, full line and load range, 10 samples | at most 12 mV | | 9.76 mV | ff_hot | met |
+| accuracy_3sigma, mean plus three sigma of 30 samples at ff_hot (project row) | at most 12 mV | at most 10 mV | 10.4 mV | ff_hot | met, aim missed |
+| undershoot, 0.1 to 5 mA in 200 ns | at most 200 mV | at most 150 mV | 143 mV | ss_hot | met, aim met |
+| ground_current at 50 uA | at most 120 uA | at most 95 uA | 88.8 uA | tt | met, aim met |
+| bias_startup | at most 2 us | | 1.47 us | ss_cold | met |
+| model_agreement, 100 kHz ripple of the model against the transistors | at most 3 dB | | 0.72 dB | ff_hot | met |
 | logic_bench, failures of the controller's bench | 0 | | 0 | RTL | met |
 | logic_reset, unknown outputs in reset | 0 | | 0 | RTL | met |
-| flow_setup_slack, ss_n40C_1v60 and ff_100C_1v95, 5% derate | at least 0 ns | | 9.74 ns | ss | met |
-| flow_hold_slack, same corners | at least 0 ns | | 0.075 ns | ff | met |
+| flow_setup_slack, ss_n40C_1v60 and ff_100C_1v95, 5% derate | at least 0 ns | | 9.70 ns | ss | met |
+| flow_hold_slack, same corners | at least 0 ns | | 0.109 ns | ff | met |
 | flow_route, routing violations | 0 | | 0 | routed | met |
 
-The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below vin and the error amplifier's gain falls to 16 dB, so its systematic offset there, about 9 mV, is most of the error. The worst setup slack is set by the 10 ns bound that the flow's constraints give `en` and `bias_ok` to the synchroniser's clear pins; the worst clocked path has 185.5 ns to spare at ss (the flow bench's timing report in the same run).
+The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below vin and the error amplifier's gain is lowest, so its systematic offset there is most of the error. The boost lowered the light-load tail and raised the mirror's diode node toward the gate, which took the worst trimmed error over 100 samples at ff_hot from 11.85 to 9.76 mV, but not far enough for the aim. The ground current with resistors and capacitors low at tt, the other aim of this release, is 104.6 uA against 120 uA (`doc/crossings.rst`). The worst setup slack is set by the 10 ns bound that the flow's constraints give `en` and `bias_ok` to the synchroniser's clear pins.
 
-The ground current leaves out the controller, because d_cosim draws no supply current. The controller's leakage from the flow's power report at the typical corner (tt_025C_1v80) is 0.63 nW, which leaves the figure at 106 uA.
+At 5 mA the boost costs ground current, which the specification does not bound: 622 uA at tt with the load excluded (startup bench, second power-up), against 88.8 uA at 50 uA. [doc/datasheet.rst](doc/datasheet.rst) breaks it down.
 
-Each drawn block also has a configuration of its own in `signoff/`, which checks DRC and LVS and one row on its extracted netlist at tt, ss_cold and ff_hot. The areas are the figures of the same CI run of commit bf1f6ca:
+The ground current leaves out the controller, because d_cosim draws no supply current. The controller's leakage from the flow's power report at the typical corner (tt_025C_1v80) is 0.82 nW.
+
+Each drawn block also has a configuration of its own in `signoff/`, which checks DRC and LVS and one row on its extracted netlist at tt, ss_cold and ff_hot. The areas are the figures of the same CI run:
 
 | Configuration | Row | Area |
 |---|---|---|
-| `signoff/swaldo_ota.toml` | fb_pole, at least 40 MHz | 3587 um2 |
+| `signoff/swaldo_ota.toml` | fb_pole, at least 40 MHz | 5070 um2 |
 | `signoff/swaldo_comp.toml` | rz_tracking of the Miller network with the pass device's replica, at most 30% | 12942 um2 |
 | `signoff/swaldo_dac.toml` | dac_monotonic | 9686 um2 |
 
-Longer runs are recorded in `doc/`: 100 mismatch samples of the accuracy bench at ss_cold and ff_hot in `doc/accuracy_100.rst` (worst trimmed error 11.9 mV at ff_hot), and every bench where the corners cross in `doc/crossings.rst`. That record was made at commit 19acaeb, when the strongarm bench decided ±20 mV at 0.5 V below the rail (it now decides ±2 mV at 1.45 V, so its strongarm lines are not the present bench's), and when the ota bench could not finish at ff, 1.98 V, -40 C. That point was run again once the bench converged, and its figures are in the design notes.
+Longer runs are recorded in `doc/`: 100 mismatch samples of the accuracy bench at each corner in `doc/accuracy_100.rst` (commit 2b353c1; worst trimmed error 9.76 mV at ff_hot, mean plus three sigma 10.32 mV there), and every bench where the corners cross in `doc/crossings.rst` (commit 2b353c1), where every miss is a row already open. Both were made with the circuits of the run above; only the trim bench's timing changed since.
 
 ## Simulation time
 
-Wall time of the tt run of each bench in the CI run of commit bf1f6ca, from the times its deck and its log were written, while the run shared the 8 cores with its other benches. The accuracy figure is one mismatch sample.
+Wall time of the tt run of each bench in the CI run of commit 2577293, from the times its deck and its log were written, while the run shared the 8 cores with its other benches. The accuracy figure is one mismatch sample.
 
 | Bench | What it simulates | Runs in `signoff/swaldo.toml` | Wall time a run at tt |
 |---|---|---|---|
-| startup | three power-ups with the controller, each to 40 us after en: en at 50 uA, en at 5 mA, a 20 us rail ramp with the reference already up | 4 | 146 s |
-| loop | operating point, two AC injections and an Rz test current at each of six loads | 4, and 30 mismatch samples | 14 s |
+| startup | three power-ups with the controller, each to 40 us after en: en at 50 uA, en at 5 mA, a 20 us rail ramp with the reference already up | 4 | 126 s |
+| loop | operating point, two AC injections and an Rz test current at each of six loads | 4, and 30 mismatch samples | 13 s |
 | psrr | AC on the supply at 5 mA | 4 | 3 s |
-| accuracy | calibration, then eight line and load plateaus, 54 us | 40 | 74 s |
+| accuracy | calibration, then eight line and load plateaus, 54 us | 40, and 20 more samples at ff_hot | 59 s |
 | loadstep | 0.1 to 5 mA and back, 16 us | 4 | 31 s |
-| bias | supply ramp and en step from all nodes at zero | 4 | 6 s |
-| trim | six power-ups: input skewed 0 and ±5 mV, comparator moved ±3 sigma, late reference | 4 | 257 s |
+| bias | supply ramp and en step from all nodes at zero | 4 | 7 s |
+| trim | six power-ups: as drawn and skewed +5 mV, each then stepped to 0.3, 1 and 5 mA; skewed -8 mV; the comparator moved ±3 sigma; the reference late | 4 | 275 s |
 | drift | the controller's search by operating points at -40 and 85 C, then regulation with each code | 4 | 7 s |
-| ota | error amplifier, open loop, with its bias and DAC | 4 | 34 s |
-| calsw | switch resistance sweeps | 4 | 2 s |
-| dac | all 64 codes at two output voltages | 4 | 4 s |
-| model | block decks of the pass device and error amplifier, the model in Icarus, and the transistors with a 100 kHz supply tone | 4 | 54 s |
-| logic | the controller's testbench around the model and its reset test, in Icarus | 1 | 23 s |
-| flow | the controller through the OpenROAD flow, timed at two corners | 1 | 68 s |
+| ota | error amplifier, open loop, with its bias and DAC | 4 | 48 s |
+| calsw | switch resistance sweeps | 4 | 1 s |
+| dac | all 64 codes at two output voltages | 4 | 3 s |
+| pass | gate sweep of the pass device with its boost replicas | 4, and 20 mismatch samples | 2 s |
+| model | block decks of the pass device and error amplifier, the model in Icarus, and the transistors with a 100 kHz supply tone | 4 | 63 s |
+| logic | the controller's testbench around the model and its reset test, in Icarus | 1 | 49 s |
+| flow | the controller through the OpenROAD flow, timed at two corners | 1 | 82 s |
 
-The faults rerun the loop, psrr, model and logic benches. The spec check of that run took 787 s on 8 cores.
+The faults rerun the loop, psrr, ota, model and logic benches. In that run the spec check took 826 s and the faults 275 s, and the whole of `.ci/run` took about 20 minutes on 8 cores.
 
 ## Open items
 
-`signoff/pending` lists what is not met: the rows ota_gain, mirror_pole, rz_tracking and trim_comparator with their figures and the attempts recorded in `doc/design_notes.rst`, the stretch row psrr_1m, and two misses at the crossings of the corners: trim_comparator as at ss_cold and ff_hot, and the ground current at tt with the passives low, which `doc/design_notes.rst` explains.
+`signoff/pending` lists what is not met, each with its figure. The rows ota_gain, mirror_pole, rz_tracking and trim_comparator have the attempts recorded in `doc/design_notes.rst`. Row replica_ratio_mismatch misses by one sample of ten at ff_hot and 50 uA, where a replica of one finger spreads 7.5% in weak inversion. The quarter-ratio fault's model twin is caught by no row, because the boost supplies most of the tail at 5 mA. The stretch row psrr_1m and the comparator's 3-sigma case at the crossings of the corners stay open as well.
 
 ## Repository
 
