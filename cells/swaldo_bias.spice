@@ -22,7 +22,7 @@ xo3 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=
 * Boost into the OTA tail, seven times Mb's current
 xbn1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of two units, the OTA tail's own size
 xbn2 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbt1 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fourteen units in parallel with the tail, 290 uA at 5 mA
+xbt1 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fourteen units in parallel with the tail, 270 uA at 5 mA and tt
 xbt2 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbt3 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbt4 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -214,6 +214,6 @@ cw16 cmpr vss 5f
 cw17 refgood vss 5f
 cw18 boost vss 10f
 cw19 boost_dac vss 10f
-cw21 dflip vss 5f
+cw20 dflip vss 5f
 
 .ends swaldo_bias

@@ -21,9 +21,9 @@ module swaldo_ctrl_tb;
     localparam real SETTLE_TIME   = 5000.0;   // ns, from ready to the vout check
     localparam real RUN_LIMIT     = 6.0e6;    // ns, the whole run, with room for four searches in every case
 
-    // The model's amplifier has a finite gain (GM1 over GO_LIGHT, about 76),
-    // which leaves vout 5.5 mV above (vref - offset)/BETA at 50 uA and 1.8 V
-    // whatever the code. The bound takes that in with 2.5 mV to spare.
+    // The model's amplifier has a finite gain (GM1 over GO_LIGHT, about 94),
+    // which leaves vout 4.9 to 5.5 mV above (vref - offset)/BETA at 50 uA and
+    // 1.8 V, depending on the code. The bound takes that in with 2.5 mV to spare.
     localparam real VOUT_TOLERANCE = 8e-3;   // V
     localparam real VOUT_OFF       = 0.1;    // V, output held off in reset
 

@@ -2,21 +2,21 @@
 
 `timescale 1ns / 1ps
 
-// The defaults are typical values. The model bench passes each corner's own,
-// from its block runs.
+// The defaults are the model bench's block runs at tt, drawn blocks
+// extracted. The bench passes each corner's own values.
 module swaldo_model #(
     // Error amplifier, with its output held at the gate for 50 uA and 5 mA
-    parameter real GM1        = 372.0e-6,  // S, at I0
-    parameter real GM1_HEAVY  = 1214e-6,   // S, at the tail for 5 mA
-    parameter real GO_LIGHT   = 6.165e-6,  // S
-    parameter real GO_HEAVY   = 4.734e-6,  // S
-    parameter real GSUP_LIGHT = 6.119e-6,  // S, output current per volt of vin
-    parameter real GSUP_HEAVY = 4.649e-6,  // S
-    parameter real I0         = 42.0e-6,   // A, tail with the boost off
-    parameter real BOOST      = 0.0537,    // tail current per ampere of pass current
-    parameter real VOS        = -1.845e-3, // V, at mid-scale and 5 mA
-    parameter real TRIM_STEP  = 0.33e-3,   // V for one code, calibrating
-    parameter real TRIM_STEP_HEAVY = 0.36e-3, // V for one code at 5 mA
+    parameter real GM1        = 334.8e-6,  // S, at I0
+    parameter real GM1_HEAVY  = 1196e-6,   // S, at the tail for 5 mA
+    parameter real GO_LIGHT   = 3.562e-6,  // S
+    parameter real GO_HEAVY   = 10.96e-6,  // S
+    parameter real GSUP_LIGHT = 3.558e-6,  // S, output current per volt of vin
+    parameter real GSUP_HEAVY = 11.18e-6,  // S
+    parameter real I0         = 37.33e-6,  // A, tail with the boost off
+    parameter real BOOST      = 0.05360,   // tail current per ampere of pass current
+    parameter real VOS        = 0.2235e-3, // V, at mid-scale and 5 mA
+    parameter real TRIM_STEP  = 0.3572e-3, // V for one code, calibrating
+    parameter real TRIM_STEP_HEAVY = 0.3547e-3, // V for one code at 5 mA
 
     // Pass device at 50 uA and 5 mA
     parameter real I_LIGHT    = 50e-6,     // A
@@ -26,8 +26,8 @@ module swaldo_model #(
     parameter real GM_HEAVY   = 34.93e-3,  // S
     parameter real GDS_LIGHT  = 42.46e-6,  // S
     parameter real GDS_HEAVY  = 1.646e-3,  // S
-    parameter real CGS_LIGHT  = 2.155e-12, // F, gate to vin
-    parameter real CGS_HEAVY  = 3.703e-12, // F
+    parameter real CGS_LIGHT  = 2.218e-12, // F, gate to vin
+    parameter real CGS_HEAVY  = 3.846e-12, // F
     parameter real CGD_LIGHT  = 0.1413e-12,// F, gate to vout
     parameter real CGD_HEAVY  = 1.235e-12, // F
 
