@@ -121,7 +121,7 @@ The error amplifier's tail current follows the load. Two replicas of the pass de
      - 622 uA
      - startup bench
 
-I0 is 37.3 uA at tt in the same block runs. At 5 mA the boost accounts for about 360 uA of the 622 uA of ground current at tt: the tail's boosted part of 268 uA from the block runs, and an estimate of about 85 uA for the two replicas, each carrying I(Mp)/120 (the pass bench puts the ratio within 0.5% of 1 at 5 mA, and Mp carries about 5.1 mA with the divider and the replica chain), and of about 5 uA for the DAC's share and its mirror. Each search takes 6 us, so a calibration that needs a third search, when the code moves or a decision sits at its threshold, adds 6 us to the power-up.
+I0 is 37.3 uA at tt in the same block runs, those of the model bench in the run of the figures table. At 5 mA the boost accounts for about 360 uA of the 622 uA of ground current at tt: the tail's boosted part of 268 uA from the block runs, and an estimate of about 85 uA for the two replicas, each carrying I(Mp)/120 (the pass bench in the run of the figures table puts the ratio within 0.5% of 1 at 5 mA at tt, and Mp carries about 5.1 mA, the load with the divider's 30 uA and the replica chain's I(Mp)/60), and of about 5 uA for the DAC's share and its mirror. Each search takes 6 us, so a calibration that needs a third search, when the code moves or a decision sits at its threshold, adds 6 us to the power-up.
 
 Figures
 -------
@@ -452,14 +452,14 @@ Accuracy over mismatch
 
 .. image:: accuracy_100.png
 
-The histogram holds 100 mismatch samples of the accuracy bench at each of the four corners, trimmed and at the mid-scale code, from ``make accuracy-100`` (``doc/accuracy_100.rst`` names its run, commit 2b353c1). At ff_hot the trimmed error is 8.44 mV mean with a sigma of 0.63 mV, so mean plus three sigma is 10.32 mV, and the worst of the 100 samples is 9.76 mV. Most of that error is the error amplifier's systematic offset at 50 uA, where the gate sits 0.16 V below vin and the amplifier's gain is lowest. The trim nulls the offset with the amplifier's output at its diode node, so it cannot remove that part, and the trimmed error at ff_hot is 0.3 mV above the mid-scale code's. At the other corners the trimmed error is 3 mV or less.
+The histogram holds 100 mismatch samples of the accuracy bench at each of the four corners, trimmed and at the mid-scale code, from ``make accuracy-100`` (``doc/accuracy_100.rst`` names its run, commit 2b353c1). At ff_hot the trimmed error is 8.44 mV mean with a sigma of 0.63 mV, so mean plus three sigma is 10.32 mV, and the worst of the 100 samples is 9.76 mV. Most of that error is the error amplifier's systematic offset at 50 uA, where the gate sits 0.16 V below vin and 0.24 V above the mirror's diode node (loop bench in the run of the figures table), so the amplifier's gain is lowest. The trim nulls the offset with the amplifier's output at its diode node, so it cannot remove that part, and the trimmed error at ff_hot is 0.3 mV above the mid-scale code's. At the other corners the trimmed error is 3 mV or less.
 
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: model_ripple.png
 
-The model in ``model/swaldo_model.sv`` is for your system simulations. It takes ``vin``, ``vref`` and the load current as real values and ``en`` and ``clk`` as logic, and runs the controller's own RTL. Its error amplifier's tail is I0 plus a fixed share of the pass current, its gm1 follows the tail as a power law through its values at I0 and at 5 mA, and its trim step follows the DAC's unit current over gm1, with the unit current growing in line with the pass current. The amplifier also has its output conductance and input offset. The pass device follows a law whose gm and gds match the transistors at 50 uA and 5 mA, Rz follows the pass current, and the model steps the gate, the Miller capacitor and the output with a fixed 50 ps step. The model bench (``benches/model.py``) takes every parameter from block simulations at the corner being run, then compares the model's 100 kHz ripple with the transistors'. The model's comparator has no offset of its own, so its calibrated code can differ from the transistors' by a few steps: 31 against 31 at tt in the run of the figures table.
+The model in ``model/swaldo_model.sv`` is for your system simulations. It takes ``vin``, ``vref`` and the load current as real values and ``en`` and ``clk`` as logic, and runs the controller's own RTL. Its error amplifier's tail is I0 plus a fixed share of the pass current, its gm1 follows the tail as a power law through its values at I0 and at 5 mA, and its trim step follows the DAC's unit current over gm1, with the unit current growing in line with the pass current. The amplifier also has its output conductance and input offset. The pass device follows a law whose gm and gds match the transistors at 50 uA and 5 mA, Rz follows the pass current, and the model steps the gate, the Miller capacitor and the output with a fixed 50 ps step. The model bench (``benches/model.py``) takes every parameter from block simulations at the corner being run, then compares the model's 100 kHz ripple with the transistors'. The model's comparator has no offset of its own, so its calibrated code can differ from the transistors' by a few steps. In the run of the figures table both land on code 31 at tt.
 
 Layout
 ~~~~~~

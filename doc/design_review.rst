@@ -232,7 +232,7 @@ The released regulator (every row met at four corners, three blocks drawn) was r
    * - R11
      - ff_hot at 50 uA, 100 samples: the trimmed error was 10.34 mV mean with a sigma of 0.57 mV, so mean plus three sigma was 12.05 mV against 12 mV, and the trim did worse than the mid-scale code. The OTA works 0.23 V off balance there, where its gain is lowest.
      - Eats the accuracy margin
-     - The boost lets I0 fall from 60 to 37 uA at tt, which raises the mirror's diode node toward the gate at light load, and the mirror went to L = 3 um for gain.
+     - The boost lets I0 fall from 60 to 37 uA at tt, and the mirror went to L = 3 um, which raised the amplifier's gain at the top of the gate range from 16 to 27 dB to 18 to 29 dB (ota bench of record). The diode node still sits 0.24 V below the gate at ff_hot and 50 uA (loop bench of record), so the mend is partial and the aim of 10 mV for mean plus three sigma is missed.
      - Row accuracy_3sigma, 30 samples at ff_hot (10.4 mV of record); ``make accuracy-100`` at all four corners (``doc/accuracy_100.rst``)
 
 Cases from the review of the load-dependent boost

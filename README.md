@@ -85,7 +85,7 @@ The figures below come from the CI run of commit 2577293 (`.ci/run` on a clean c
 | flow_hold_slack, same corners | at least 0 ns | | 0.109 ns | ff | met |
 | flow_route, routing violations | 0 | | 0 | routed | met |
 
-The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below vin and the error amplifier's gain is lowest, so its systematic offset there is most of the error. The boost lowered the light-load tail and raised the mirror's diode node toward the gate, which took the worst trimmed error over 100 samples at ff_hot from 11.85 to 9.76 mV, but not far enough for the aim. The ground current with resistors and capacitors low at tt, the other aim of this release, is 104.6 uA against 120 uA (`doc/crossings.rst`). The worst setup slack is set by the 10 ns bound that the flow's constraints give `en` and `bias_ok` to the synchroniser's clear pins.
+The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below vin and 0.24 V above the mirror's diode node (loop bench in the same run), so the error amplifier's gain is lowest there and its systematic offset is most of the error. The longer mirror raised that gain a little, which took the worst trimmed error over 100 samples at ff_hot from 11.85 to 9.76 mV, but not far enough for the aim. The ground current with resistors and capacitors low at tt, the other aim of this release, is 104.6 uA against 120 uA (`doc/crossings.rst`). The worst setup slack is set by the 10 ns bound that the flow's constraints give `en` and `bias_ok` to the synchroniser's clear pins.
 
 At 5 mA the boost costs ground current, which the specification does not bound: 622 uA at tt with the load excluded (startup bench, second power-up), against 88.8 uA at 50 uA. [doc/datasheet.rst](doc/datasheet.rst) breaks it down.
 
