@@ -17,19 +17,22 @@ module swaldo_ctrl (
     // Every transition flips one bit, so cal and ready, decoded from the
     // state, do not glitch. The attribute keeps yosys from recoding the state.
     typedef enum logic [1:0] {
-        SETTLE    = 2'b00,
-        TRIAL     = 2'b01,
-        INTEGRATE = 2'b11,
-        DONE      = 2'b10
+        SETTLE = 2'b00,
+        SEARCH = 2'b01,
+        DONE   = 2'b11
     } state_t;
 
     (* fsm_encoding = "none" *) state_t state;
-    logic [1:0] settle_count;
+    logic       settle_count;
     logic [2:0] bit_index;
     logic [1:0] searches;
     logic [5:0] previous;
+    logic [5:0] code;
+    logic       pending;
     logic [5:0] decided;
-    logic       repeated;
+    logic [5:0] next_code;
+    logic       search_end;
+    logic       finished;
     logic [1:0] sync;
     logic       request_n;
     logic       reset_n;
@@ -47,7 +50,7 @@ module swaldo_ctrl (
     // Synchronise the release of reset
     assign request_n = en & bias_ok;
 
-    always_ff @(posedge gated_clk or negedge request_n) begin
+    always_ff @(negedge gated_clk or negedge request_n) begin
         if (!request_n)
             sync <= 2'b00;
         else
@@ -59,7 +62,7 @@ module swaldo_ctrl (
     // cmp high means the OTA output rose above the diode node, so the trial
     // code is too high and its bit is cleared.
     always_comb begin
-        decided = trim;
+        decided = code;
         if (cmp)
             decided[bit_index] = 1'b0;
     end
@@ -68,52 +71,57 @@ module swaldo_ctrl (
     // next. The code stands once two searches in a row agree, and the fourth
     // search's code is kept whatever it is, so that the regulator always
     // starts.
-    assign repeated = (searches != 2'd0) && (decided == previous);
+    assign search_end = (bit_index == 3'd0);
+    assign finished   = search_end && ((searches != 2'd0 && decided == previous) || searches == 2'd3);
 
-    // Run the settling count and the searches
-    always_ff @(posedge gated_clk or negedge reset_n) begin
+    // Code for the next bit: the decision, with the next trial bit set, or
+    // the first trial of a new search
+    always_comb begin
+        next_code = decided;
+        if (!search_end)
+            next_code[bit_index - 3'd1] = 1'b1;
+        else if (!finished)
+            next_code = 6'b100000;
+    end
+
+    // Each bit is equalised while the clock is high, integrates while it is
+    // low and is decided at the next rising edge. The decision reaches the
+    // DAC through next_code during that high phase, so the next bit's trial
+    // settles while its output is equalised, and it is registered at the
+    // falling edge.
+    always_ff @(negedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
             state        <= SETTLE;
-            settle_count <= 2'd0;
-            bit_index    <= 3'd0;
+            settle_count <= 1'b0;
+            bit_index    <= 3'd5;
             searches     <= 2'd0;
             previous     <= 6'd0;
-            trim         <= 6'd0;
-            eq           <= 1'b0;
+            code         <= 6'd0;
+            pending      <= 1'b0;
         end else begin
             case (state)
                 SETTLE: begin
-                    settle_count <= settle_count + 2'd1;
-                    if (settle_count == 2'd3) begin
-                        state     <= TRIAL;
-                        bit_index <= 3'd5;
-                        trim      <= 6'b100000;
-                        eq        <= 1'b1;
+                    settle_count <= 1'b1;
+                    if (settle_count) begin
+                        state <= SEARCH;
+                        code  <= 6'b100000;
                     end
                 end
 
-                TRIAL: begin
-                    state <= INTEGRATE;
-                    eq    <= 1'b0;
-                end
-
-                INTEGRATE: begin
-                    if (bit_index != 3'd0) begin
-                        state                  <= TRIAL;
-                        bit_index              <= bit_index - 3'd1;
-                        trim                   <= decided;
-                        trim[bit_index - 3'd1] <= 1'b1;
-                        eq                     <= 1'b1;
-                    end else if (repeated || searches == 2'd3) begin
-                        state <= DONE;
-                        trim  <= decided;
-                    end else begin
-                        state     <= TRIAL;
-                        searches  <= searches + 2'd1;
-                        previous  <= decided;
-                        bit_index <= 3'd5;
-                        trim      <= 6'b100000;
-                        eq        <= 1'b1;
+                SEARCH: begin
+                    pending <= 1'b1;
+                    if (pending) begin
+                        code <= next_code;
+                        if (finished) begin
+                            state   <= DONE;
+                            pending <= 1'b0;
+                        end else if (search_end) begin
+                            searches  <= searches + 2'd1;
+                            previous  <= decided;
+                            bit_index <= 3'd5;
+                        end else begin
+                            bit_index <= bit_index - 3'd1;
+                        end
                     end
                 end
 
@@ -122,14 +130,12 @@ module swaldo_ctrl (
         end
     end
 
-    // Strobe the comparator half a clock into integration. It stays high
-    // through the next rising edge, where its latched decision is read.
-    always_ff @(negedge gated_clk or negedge reset_n) begin
-        if (!reset_n)
-            strobe <= 1'b0;
-        else
-            strobe <= (state == INTEGRATE);
-    end
+    // Equalise in every high phase of the search, and strobe in those that
+    // end an integration. Both enables change only at falling edges, so the
+    // gated clock passes whole high phases.
+    assign eq     = gated_clk & (state == SEARCH);
+    assign strobe = gated_clk & pending;
+    assign trim   = strobe ? next_code : code;
 
     assign cal   = (state != DONE);
     assign ready = (state == DONE);
