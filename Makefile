@@ -6,10 +6,10 @@ BLOCK_BENCHES := bias pass ota dac calsw strongarm
 
 .PHONY: all startup check test blocks accuracy-100 crossings
 
-# Build the controller's library and power the regulator up at tt
+# Build the controller's library, draw the blocks and power the regulator up at tt
 all: startup
 
-startup: logic
+startup: logic layout
 	signoff sim signoff/swaldo.toml startup --corner tt
 
 # Test the figure extractor
@@ -24,7 +24,7 @@ test: logic layout check
 	done
 
 # Run each block bench at each corner, outside CI
-blocks:
+blocks: logic layout
 	@for bench in $(BLOCK_BENCHES); do \
 	  for corner in $(CORNERS); do \
 	    echo "blocks: $$bench at $$corner"; \
@@ -55,11 +55,11 @@ plots: layout
 	done
 
 # Record 100 mismatch samples of the accuracy bench at ss_cold and ff_hot, outside CI
-accuracy-100: logic
+accuracy-100: logic layout
 	python3 benches/record_accuracy.py
 
 # Record the benches at the crossings of the corners, outside CI
-crossings: logic
+crossings: logic layout
 	python3 benches/record_crossings.py
 
 # Draw the datasheet's curves and the figures outside the rated range, outside CI

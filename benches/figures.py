@@ -231,7 +231,11 @@ def startup_figures(folder, vdd):
         ready_at = first_rise(time, column(table, "v(ready)", path.name), vdd / 2)
         settled = last_outside(time, vout, final, 0.01 * final)
         settle = math.nan if ready_at is None else (max(ready_at, settled, start) - start) * 1e6
-        figures += [("vout_error_mv", abs(final - TARGET) * 1000), ("settle_us", settle),
+        # A case whose skew moved through the calibration is judged on its time alone, because its code
+        # was found for a skew that has since changed
+        error = "moving_error_mv" if case.get("moving") else "vout_error_mv"
+        ready = math.nan if ready_at is None else (ready_at - start) * 1e6
+        figures += [(error, abs(final - TARGET) * 1000), ("settle_us", settle), ("ready_us", ready),
                     ("peak_mv", max(vout) * 1000), ("trim_code", code(table, stop, vdd / 2, path.name))]
         # Ground current, the load excluded, at 50 uA (the row's case) or at 5 mA
         for key, name in (("ground", "ground_ua"), ("heavy_ground", "ground_heavy_ua")):

@@ -23,8 +23,9 @@ vpre nsp ns pulse(0 0 40n 1n 1n 1 2)
 rn nsp inn 5k
 cn inn 0 0.5p
 
-xdut vin 0 clk inp inn cmp swaldo_strongarm
+xdut vin 0 clk inp inn cmp done swaldo_strongarm
 xload cmp 0 0 vdig vdig cmpbuf sky130_fd_sc_hd__buf_1
+xdoneload done clk 0 0 vdig vdig deciding sky130_fd_sc_hd__and2b_1
 
 .csparam supply = {vdd}
 

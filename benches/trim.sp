@@ -23,9 +23,9 @@ xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb sel i
 vskew inp sel dc {skew}
 rload vout 0 26k
 
-* Plateaus at 0.3, 1 and 5 mA from 34 us in the stepped runs, after the longest calibration of four searches
-iload vout 0 pwl(0 0 34u 0 34.2u {steps ? 0.25m : 0} 38u {steps ? 0.25m : 0} 38.2u {steps ? 0.95m : 0}
-+ 42u {steps ? 0.95m : 0} 42.2u {steps ? 4.95m : 0} 46u {steps ? 4.95m : 0})
+* Plateaus at 0.3, 1 and 5 mA from 22 us in the stepped runs, after the longest calibration of four searches
+iload vout 0 pwl(0 0 22u 0 22.2u {steps ? 0.25m : 0} 26u {steps ? 0.25m : 0} 26.2u {steps ? 0.95m : 0}
++ 30u {steps ? 0.95m : 0} 30.2u {steps ? 4.95m : 0} 34u {steps ? 4.95m : 0})
 
 .control
 set num_threads=1
@@ -41,15 +41,15 @@ foreach run 0 1 2 3 4 5
   set shift = 0
   set late = 0
   set steps = 0
-  set stop = 34e-6
+  set stop = 22e-6
   if $run = 0
     set skew = 0
     set steps = 1
-    set stop = 46e-6
+    set stop = 34e-6
   end
   if $run = 1
     set steps = 1
-    set stop = 46e-6
+    set stop = 34e-6
   end
   if $run = 2
     set skew = -8e-3
@@ -63,7 +63,7 @@ foreach run 0 1 2 3 4 5
   if $run = 5
     set skew = -8e-3
     set late = 1
-    set stop = 56e-6
+    set stop = 42e-6
   end
   alterparam skew = $skew
   alterparam late = $late
@@ -76,7 +76,7 @@ foreach run 0 1 2 3 4 5
   echo "trim: run $run, skew $skew V, comparator shifted $shift sigma, late reference $late, load steps $steps"
   tran 5n $stop 0 20n
   if $steps = 1
-    echo "skew $skew light 34e-6 load1 3e-4 end1 38e-6 load2 1e-3 end2 42e-6 load3 5e-3 end3 46e-6 stop $stop" > trim_{$run}.case
+    echo "skew $skew light 22e-6 load1 3e-4 end1 26e-6 load2 1e-3 end2 30e-6 load3 5e-3 end3 34e-6 stop $stop" > trim_{$run}.case
   else
     echo "skew $skew shift $shift late $late stop $stop" > trim_{$run}.case
   end

@@ -5,9 +5,20 @@
 * Buffer the controller's outputs on vin
 xbcal cal vss vss vin vin cal_h sky130_fd_sc_hd__buf_2
 xical cal vss vss vin vin cal_n sky130_fd_sc_hd__inv_2
-xbeq eq vss vss vin vin eq_h sky130_fd_sc_hd__buf_1
-xieq eq vss vss vin vin eq_n sky130_fd_sc_hd__inv_1
 xbstrobe strobe vss vss vin vin strobe_h sky130_fd_sc_hd__buf_2
+
+* Hold eq off until the comparator has decided
+* The comparator is strobed on the clock edge that starts the next equalisation, so while strobe is high
+* and the latch has not set its done flag, eq is held off. The two delay cells let the hold-off rise
+* first at ss_cold (one was 0.1 ns short of it there), and make eq open after the trim register has
+* taken the decision at the falling edge, so its sub-ns step on the DAC falls inside the equalisation.
+xdeq1 eq vss vss vin vin eq_delay sky130_fd_sc_hd__dlygate4sd3_1
+xdeq2 eq_delay vss vss vin vin eq_late sky130_fd_sc_hd__dlygate4sd3_1
+xwait done strobe vss vss vin vin deciding sky130_fd_sc_hd__and2b_1
+xgeq deciding eq_late vss vss vin vin eq_go sky130_fd_sc_hd__and2b_1
+xbeq eq_go vss vss vin vin eq_h sky130_fd_sc_hd__buf_1
+xieq eq_go vss vss vin vin eq_n sky130_fd_sc_hd__inv_1
+
 xbt5 t5 vss vss vin vin d5 sky130_fd_sc_hd__buf_1
 xit5 t5 vss vss vin vin n5 sky130_fd_sc_hd__inv_1
 xbt4 t4 vss vss vin vin d4 sky130_fd_sc_hd__buf_1
@@ -32,7 +43,7 @@ xdac vss ib_dac out diode d5 d4 d3 d2 d1 d0 n5 n4 n3 n2 n1 n0 swaldo_dac
 
 * Calibration switches and comparator
 xsw vin vss cal_h cal_n eq_h eq_n out diode gate sense vref sel swaldo_calsw
-xsa vin vss strobe_h out diode cmp_a swaldo_strongarm
+xsa vin vss strobe_h out diode cmp_a done swaldo_strongarm
 
 * Pass device, Miller network and output
 xpass vin gate vout rep cal_n b boost boost_dac swaldo_pass

@@ -1,6 +1,6 @@
 * swaldo StrongARM comparator
 
-.subckt swaldo_strongarm vin vss clk inp inn cmp
+.subckt swaldo_strongarm vin vss clk inp inn cmp done
 
 * Tail and input pair
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular Vt, off with clk low

@@ -237,6 +237,20 @@ class StartupTests(unittest.TestCase):
         self.assertAlmostEqual(found["vref_unpowered_ua"], 1.0, delta=1e-6)
         self.assertAlmostEqual(found["vref_peak_ua"], 3.0, delta=1e-6)
 
+    def test_moving_skew_is_judged_on_time_alone(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        self.make_case(folder, 1, ready_at=11e-6, settle_tau=0.5e-6)
+        self.make_case(folder, 2, ready_at=17e-6, settle_tau=0.2e-6)
+        (folder / "startup_2.case").write_text("stop 20e-6 rload 26e3 moving 1\n")
+        found = figures.startup_figures(folder, VDD)
+        self.assertEqual([name for name, _ in found].count("vout_error_mv"), 1)
+        self.assertEqual([name for name, _ in found].count("moving_error_mv"), 1)
+        readies = [value for name, value in found if name == "ready_us"]
+        self.assertAlmostEqual(readies[0], 10.0, delta=0.02)
+        self.assertAlmostEqual(readies[1], 16.0, delta=0.02)
+        settles = [value for name, value in found if name == "settle_us"]
+        self.assertAlmostEqual(settles[1], 16.0, delta=0.02)
+
     def test_no_ready_gives_no_settling_time(self):
         folder = pathlib.Path(tempfile.mkdtemp())
         self.make_case(folder, 1, ready_at=1.0, settle_tau=1e-6)
