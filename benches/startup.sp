@@ -22,9 +22,10 @@ xcore vin 0 vout vref en cal eq strobe t5 t4 t3 t2 t1 t0 cmp bias_ok fb fb sel i
 rload vout 0 {rload}
 
 * Input skew, zero or ramping through the calibration
-* The ramp moves the offset by 1.5 mV in each 3 us search, several trim steps at every corner, so no two
-* searches agree and the controller takes its fourth, the longest power-up that it allows.
-vskew inp sel pwl(0 0 1u {moving ? -4m : 0} 17u {moving ? 4m : 0})
+* The ramp moves the offset by 3 mV in each 3 us search, about nine trim steps, so no two searches agree
+* and the controller takes its fourth, the longest power-up that it allows. At half that rate two searches
+* at ss_cold both ended on code 32, one of them clipped there by its own first decision.
+vskew inp sel pwl(0 0 1u {moving ? -6m : 0} 13u {moving ? 6m : 0})
 
 .control
 set num_threads=1

@@ -10,8 +10,8 @@ xbstrobe strobe vss vss vin vin strobe_h sky130_fd_sc_hd__buf_2
 * Hold eq off until the comparator has decided
 * The comparator is strobed on the clock edge that starts the next equalisation, so while strobe is high
 * and the latch has not set its done flag, eq is held off. The two delay cells let the hold-off rise
-* first at ss_cold (one was 0.1 ns short of it there), and make eq open after the trim register has
-* taken the decision at the falling edge, so its sub-ns step on the DAC falls inside the equalisation.
+* first at ss_cold (one was 0.1 ns short of it there), and keep the switch closed until the trim
+* register has taken the decision at the falling edge.
 xdeq1 eq vss vss vin vin eq_delay sky130_fd_sc_hd__dlygate4sd3_1
 xdeq2 eq_delay vss vss vin vin eq_late sky130_fd_sc_hd__dlygate4sd3_1
 xwait done strobe vss vss vin vin deciding sky130_fd_sc_hd__and2b_1
@@ -19,18 +19,30 @@ xgeq deciding eq_late vss vss vin vin eq_go sky130_fd_sc_hd__and2b_1
 xbeq eq_go vss vss vin vin eq_h sky130_fd_sc_hd__buf_1
 xieq eq_go vss vss vin vin eq_n sky130_fd_sc_hd__inv_1
 
-xbt5 t5 vss vss vin vin d5 sky130_fd_sc_hd__buf_1
-xit5 t5 vss vss vin vin n5 sky130_fd_sc_hd__inv_1
-xbt4 t4 vss vss vin vin d4 sky130_fd_sc_hd__buf_1
-xit4 t4 vss vss vin vin n4 sky130_fd_sc_hd__inv_1
-xbt3 t3 vss vss vin vin d3 sky130_fd_sc_hd__buf_1
-xit3 t3 vss vss vin vin n3 sky130_fd_sc_hd__inv_1
-xbt2 t2 vss vss vin vin d2 sky130_fd_sc_hd__buf_1
-xit2 t2 vss vss vin vin n2 sky130_fd_sc_hd__inv_1
-xbt1 t1 vss vss vin vin d1 sky130_fd_sc_hd__buf_1
-xit1 t1 vss vss vin vin n1 sky130_fd_sc_hd__inv_1
-xbt0 t0 vss vss vin vin d0 sky130_fd_sc_hd__buf_1
-xit0 t0 vss vss vin vin n0 sky130_fd_sc_hd__inv_1
+* Hold the trim code outside the equalisation
+* The controller sets the next trial bit, and the decided bit from cmp, on the same clock edge that strobes
+* the comparator. Transparent latches pass the code only while eq is applied, or once calibrated, so the
+* DAC's switches never move while the latch decides or while the output integrates.
+xopen eq_go cal_h vss vss vin vin code_open sky130_fd_sc_hd__or2b_1
+xlt5 t5 code_open vss vss vin vin l5 sky130_fd_sc_hd__dlxtp_1
+xlt4 t4 code_open vss vss vin vin l4 sky130_fd_sc_hd__dlxtp_1
+xlt3 t3 code_open vss vss vin vin l3 sky130_fd_sc_hd__dlxtp_1
+xlt2 t2 code_open vss vss vin vin l2 sky130_fd_sc_hd__dlxtp_1
+xlt1 t1 code_open vss vss vin vin l1 sky130_fd_sc_hd__dlxtp_1
+xlt0 t0 code_open vss vss vin vin l0 sky130_fd_sc_hd__dlxtp_1
+
+xbt5 l5 vss vss vin vin d5 sky130_fd_sc_hd__buf_1
+xit5 l5 vss vss vin vin n5 sky130_fd_sc_hd__inv_1
+xbt4 l4 vss vss vin vin d4 sky130_fd_sc_hd__buf_1
+xit4 l4 vss vss vin vin n4 sky130_fd_sc_hd__inv_1
+xbt3 l3 vss vss vin vin d3 sky130_fd_sc_hd__buf_1
+xit3 l3 vss vss vin vin n3 sky130_fd_sc_hd__inv_1
+xbt2 l2 vss vss vin vin d2 sky130_fd_sc_hd__buf_1
+xit2 l2 vss vss vin vin n2 sky130_fd_sc_hd__inv_1
+xbt1 l1 vss vss vin vin d1 sky130_fd_sc_hd__buf_1
+xit1 l1 vss vss vin vin n1 sky130_fd_sc_hd__inv_1
+xbt0 l0 vss vss vin vin d0 sky130_fd_sc_hd__buf_1
+xit0 l0 vss vss vin vin n0 sky130_fd_sc_hd__inv_1
 
 * Buffer the outputs to the controller
 xbcmp cmp_a vss vss vin vin cmp sky130_fd_sc_hd__buf_1

@@ -29,7 +29,7 @@ You need the machine's EDA tools on `PATH` (ngspice 45 with d_cosim, Verilator 5
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the controller's Verilator library for d_cosim and powers the regulator up at the typical corner, printing its figures |
+| `make` | Builds the controller's Verilator library for d_cosim, draws the three blocks and powers the regulator up at the typical corner, printing its figures |
 | `make test` | Draws the three blocks, runs the extractor's tests and then `signoff run` on every configuration in `signoff/`, whole |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. While designing, run one bench at one corner with `signoff sim signoff/swaldo.toml BENCH --corner tt`.
