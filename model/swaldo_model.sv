@@ -49,6 +49,10 @@ module swaldo_model #(
     parameter real T_BIAS     = 1400.0,    // ns, row bias_startup
     parameter real R_S2       = 2e3,       // Ohm, S2 holding the gate at vin
 
+    // Comparator noise at the amplifier input, drawn for each decision
+    parameter real NOISE      = 0.0,       // V rms
+    parameter int  SEED       = 1,
+
     // Time step, well under Rz Cc at 5 mA
     parameter real STEP       = 0.05       // ns
 ) (
@@ -76,7 +80,7 @@ module swaldo_model #(
     logic supply_good = 1'b0;
     logic reference_good = 1'b0;
     logic bias_ok;
-    logic cmp = 1'b0;
+    logic cmp;
     logic cal;
     logic eq;
     logic strobe;
@@ -140,10 +144,20 @@ module swaldo_model #(
         return vos + step_at(ipass_now) * (real'(code) - 32.0);
     endfunction
 
-    // Comparator: the amplifier output rises above the diode node when
-    // its input-referred offset is positive
-    always @(posedge strobe)
-        cmp <= (offset(trim) > 0.0);
+    // Comparator, with the trim step at the present pass current
+    real comparator_step = TRIM_STEP;
+
+    swaldo_comparator #(
+        .NOISE (NOISE),
+        .SEED  (SEED)
+    ) comparator (
+        .vos    (vos),
+        .step   (comparator_step),
+        .eq     (eq),
+        .strobe (strobe),
+        .trim   (trim),
+        .cmp    (cmp)
+    );
 
     always @(posedge en)
         en_rise = $realtime;
@@ -198,6 +212,7 @@ module swaldo_model #(
 
         // Error amplifier into the gate, or S2 while calibrating or in reset
         ipass_now = ipass;
+        comparator_step = step_at(ipass);
         itail = tail(ipass);
         iota = 0.0;
         if (bias_up)
@@ -225,6 +240,41 @@ module swaldo_model #(
         if (vout < 0.0) vout = 0.0;
         if (vgate < 0.0) vgate = 0.0;
         if (vgate > vin) vgate = vin;
+    end
+
+endmodule
+
+// StrongARM comparator with its SR latch
+module swaldo_comparator #(
+    parameter real NOISE = 0.0,  // V rms at the amplifier input, drawn for each decision
+    parameter int  SEED  = 1
+) (
+    input  real        vos,      // V, input offset at mid-scale
+    input  real        step,     // V for one code
+    input  logic       eq,
+    input  logic       strobe,
+    input  logic [5:0] trim,
+    output logic       cmp = 1'b0
+);
+
+    // Noise of the last decision. With NOISE at zero a testbench may set it.
+    real noise = 0.0;
+    int  seed = SEED;
+
+    // Code on the DAC while the output integrates. trim shows the next trial
+    // during the strobe and the old code for zero time at the fall, so it is
+    // followed only with eq and strobe low, where the last value wins.
+    logic [5:0] integrated = 6'd0;
+
+    always @(trim or eq or strobe)
+        if (!eq && !strobe)
+            integrated = trim;
+
+    // Decide high when the offset with that code, and the noise, is positive
+    always @(posedge strobe) begin
+        if (NOISE > 0.0)
+            noise = NOISE * $dist_normal(seed, 0, 1000000) / 1.0e6;
+        cmp <= (vos + step * (real'(integrated) - 32.0) + noise > 0.0);
     end
 
 endmodule
