@@ -4,8 +4,8 @@
 
 module swaldo_ctrl_reset_tb;
 
-    localparam int HOLD_CLOCKS = 10;      // clocks held in reset
-    localparam int RUN_CLOCKS  = 30 + 12; // two searches and beyond
+    localparam int HOLD_CLOCKS = 10;           // clocks held in reset
+    localparam int RUN_CLOCKS  = 5 + 6 * 4 + 5; // four searches and beyond
     localparam real RUN_LIMIT  = 200000.0; // ns
 
     logic clk = 1'b0;
@@ -55,12 +55,23 @@ module swaldo_ctrl_reset_tb;
         .ready   (ready_b)
     );
 
-    // Decide each trial against a fixed code, as the comparator would
+    // Decide each trial against a fixed code, as the comparator would. At
+    // the strobe trim already shows the next trial, so the code is taken
+    // halfway through the low phase before it.
+    logic [5:0] integrated_a = 6'd0;
+    logic [5:0] integrated_b = 6'd0;
+
+    always @(negedge clk) begin
+        #125;
+        integrated_a = trim_a;
+        integrated_b = trim_b;
+    end
+
     always @(posedge strobe_a)
-        cmp_a <= (trim_a > 6'd45);
+        cmp_a <= (integrated_a > 6'd45);
 
     always @(posedge strobe_b)
-        cmp_b <= (trim_b > 6'd18);
+        cmp_b <= (integrated_b > 6'd18);
 
     // Gather each controller's outputs on a wire. Icarus 13 finds a
     // concatenation of task or function arguments unknown whatever its bits,
@@ -68,7 +79,8 @@ module swaldo_ctrl_reset_tb;
     wire [9:0] outputs_a = {cal_a, eq_a, strobe_a, trim_a, ready_a};
     wire [9:0] outputs_b = {cal_b, eq_b, strobe_b, trim_b, ready_b};
 
-    // Check both controllers 1 ns after every clock edge
+    // Check both controllers 1 ns after every clock edge and halfway
+    // through every phase, because eq, strobe and trim follow the clock
     task automatic check(input string name, input string phase, input logic unknown, input logic [9:0] outputs);
         checks++;
         if (unknown) begin
@@ -80,6 +92,9 @@ module swaldo_ctrl_reset_tb;
 
     always @(clk) begin
         #1;
+        check("by_enable", phase_a, $isunknown(outputs_a), outputs_a);
+        check("by_bias", phase_b, $isunknown(outputs_b), outputs_b);
+        #124;
         check("by_enable", phase_a, $isunknown(outputs_a), outputs_a);
         check("by_bias", phase_b, $isunknown(outputs_b), outputs_b);
     end
