@@ -87,10 +87,19 @@ number() {
     echo "$value"
 }
 
+# Read the time that the clock gate's latch borrows at one corner
+borrowed() {
+    local file=$work/timing/$1.latch value
+    [[ -f $file ]] || fail "missing $file"
+    grep -q '^Endpoint: ' "$file" || fail "no path into the latch in $file"
+    value=$(sed -n -E 's/^actual time borrow +([0-9.]+)$/\1/p' "$file" | sort -g | tail -n 1)
+    echo "${value:-0}"
+}
+
 # Check one corner's reports
 judge() {
     local corner=$1 file
-    for file in check electrical gate; do
+    for file in check electrical gate latch; do
         [[ -f $work/timing/$corner.$file ]] || fail "missing $work/timing/$corner.$file"
     done
     if [[ -s $work/timing/$corner.check ]]; then
@@ -128,16 +137,20 @@ drc_listed=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)
 antennas=$(number "$work/timing/tt.log" "^antenna_violations ([0-9]+)$")
 cells=$(number "$reports/synth_stat.txt" "^ *([0-9]+) +[0-9.eE+]+ +cells$")
 leakage_w=$(number "$work/timing/tt.log" "^Total +[-0-9.e+]+ +[-0-9.e+]+ +([-0-9.e+]+) +[-0-9.e+]+ .*$")
+borrow_ss=$(borrowed ss)
+borrow_ff=$(borrowed ff)
 
 echo "flow: routing left $drc DRC and $antennas antenna violations"
 echo "flow: done in $((SECONDS - started)) s"
 
-python3 - "$setup_ss" "$setup_ff" "$hold_ss" "$hold_ff" "$drc" "$antennas" "$cells" "$leakage_w" <<'EOF'
+python3 - "$setup_ss" "$setup_ff" "$hold_ss" "$hold_ff" "$drc" "$antennas" "$cells" "$leakage_w" \
+    "$borrow_ss" "$borrow_ff" <<'EOF'
 import sys
 
 setup_ss, setup_ff, hold_ss, hold_ff = (float(value) for value in sys.argv[1:5])
 drc, antennas, cells = (int(value) for value in sys.argv[5:8])
 leakage = float(sys.argv[8])
+borrow = max(float(value) for value in sys.argv[9:11])
 
 print(f"setup_slack_ns = {min(setup_ss, setup_ff):.4f}")
 print(f"hold_slack_ns = {min(hold_ss, hold_ff):.4f}")
@@ -148,4 +161,5 @@ print(f"hold_slack_ss_ns = {hold_ss:.4f}")
 print(f"hold_slack_ff_ns = {hold_ff:.4f}")
 print(f"cells = {cells}")
 print(f"leakage_nw = {leakage * 1e9:.4g}")
+print(f"latch_borrow_ns = {borrow:.4f}")
 EOF

@@ -24,6 +24,26 @@ set gate_pins [get_pins -of_objects [get_nets -of_objects [get_pins -of_objects 
     -filter "direction == input"]
 report_checks -to $gate_pins -path_delay min_max -format full_clock_expanded -digits 3 > $report.gate
 
+# Report the time that the clock gate's latch borrows
+set latch_pins [get_pins -of_objects [get_cells -filter "ref_name =~ *__dlxtn_*"] -filter "direction == input"]
+report_checks -to $latch_pins -path_delay max -format full_clock_expanded -digits 3 > $report.latch
+
 # Print the worst slacks
-report_worst_slack -max -digits 4
+# The timer gives a path into an open latch zero slack and charges the time it
+# borrows to the latch's own paths, so a latch end counts here only when its
+# slack is negative, which it is once the borrowing passes the latch's limit.
+set worst_max ""
+foreach end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
+    set slack [$end slack]
+    if {[$end is_latch_check] && $slack >= 0.0} {
+        continue
+    }
+    if {$worst_max eq "" || $slack < $worst_max} {
+        set worst_max $slack
+    }
+}
+if {$worst_max eq ""} {
+    error "no path end with a setup check"
+}
+puts "worst slack max [sta::format_time $worst_max 4]"
 report_worst_slack -min -digits 4
