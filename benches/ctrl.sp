@@ -67,13 +67,18 @@ cn0 n0 0 10f
 cready_h ready_h 0 10f                            $ test pin wire, estimate
 
 * Stand in for the comparator and its SR latch
-* Decide high whenever the buffered code is above 19, and hold the decision
-* from one rising strobe to the next. Each search then lands on 19 (010011)
+* Decide high when the buffered code is above 19, and hold the decision from
+* one rising strobe to the next. Each search then lands on 19 (010011)
 * through decisions 1 0 1 1 0 0 from the MSB down, so the second search agrees
 * with the first and the controller stops after two.
+* The code is taken 125 ns into each low phase, while the output integrates,
+* because at the strobe trim already shows the next trial.
 bdecide decide 0 v = {vdd} * ((v(d5)*32 + v(d4)*16 + v(d3)*8 + v(d2)*4 + v(d1)*2 + v(d0)) > 19.5 * {vdd})
-ain_cmp [decide strobe_h] [decide_d strobe_h_d] to_bench_logic
-alatch decide_d strobe_h_d null null cmp_latch_d null decision_latch
+ain_cmp [decide strobe_h clk] [decide_d strobe_h_d clk_d] to_bench_logic
+amid clk_d mid_d integrating
+ahold decide_d mid_d null null held_d null decision_latch
+alatch held_d strobe_h_d null null cmp_latch_d null decision_latch
+.model integrating d_inverter rise_delay=125n fall_delay=125n
 .model decision_latch d_dff clk_delay=200p ic=0
 .model to_bench_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model from_bench_logic dac_bridge out_low=0 out_high={vdd} t_rise=300p t_fall=300p
