@@ -29,13 +29,13 @@ set latch_pins [get_pins -of_objects [get_cells -filter "ref_name =~ *__dlxtn_*"
 report_checks -to $latch_pins -path_delay max -format full_clock_expanded -digits 3 > $report.latch
 
 # Print the worst slacks
-# The timer gives a path into an open latch zero slack and charges the time it
-# borrows to the latch's own paths, so a latch end counts here only when its
-# slack is negative, which it is once the borrowing passes the latch's limit.
+# The timer gives a path that borrows from an open latch a slack of exactly
+# zero and charges the borrowed time to the latch's own paths, so such an end
+# is left out here. Borrowing past the latch's limit still shows as negative.
 set worst_max ""
 foreach end [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
     set slack [$end slack]
-    if {[$end is_latch_check] && $slack >= 0.0} {
+    if {[$end is_latch_check] && $slack == 0.0} {
         continue
     }
     if {$worst_max eq "" || $slack < $worst_max} {
