@@ -135,7 +135,17 @@ module swaldo_ctrl (
     // gated clock passes whole high phases.
     assign eq     = gated_clk & (state == SEARCH);
     assign strobe = gated_clk & pending;
-    assign trim   = strobe ? next_code : code;
+
+    // Pass the code to trim only while eq is high. A mux between next_code
+    // and the code register would glitch at each fall, until the register
+    // has switched, while the core still takes the code. The latch closes
+    // with eq at the fall, before the register moves, and holds the same code.
+    always_latch begin
+        if (!reset_n)
+            trim = 6'd0;
+        else if (eq)
+            trim = pending ? next_code : code;
+    end
 
     assign cal   = (state != DONE);
     assign ready = (state == DONE);

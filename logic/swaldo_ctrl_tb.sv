@@ -137,17 +137,16 @@ module swaldo_ctrl_tb;
                                index, index + 1, search_codes[index]));
     endfunction
 
-    // Code registered at a falling edge, shown through the low phase after it
+    // Code held through the low phase after a falling edge. trim is latched
+    // while eq is high, so it keeps its reset value until the first trial.
     function automatic logic [5:0] registered(input int count);
         logic [5:0] code;
         int step;
         int position;
-        if (count < SEARCH_EDGE)
+        if (count <= SEARCH_EDGE)
             return 6'd0;
         if (count >= ready_edge())
             return expected();
-        if (count < FIRST_BIT_EDGE)
-            return 6'b100000;
         step = count - FIRST_BIT_EDGE;
         code = search_codes[step / SEARCH_LENGTH];
         position = 5 - step % SEARCH_LENGTH;

@@ -22,12 +22,12 @@ set_timing_derate -late 1.05
 set_clock_gating_check -setup 0.1 -hold 0.05 [get_clocks clk]
 
 # Enables of the gates
-# The latch and the flops that enable eq and strobe change only while clk is
-# low, when their gates hold the gated clock, eq and strobe low. Nothing
-# passes from them through a gate, so those paths are false. The flops are
-# clocked from behind the clock gate, so they switch after the fall has
+# The clock gate's latch and the flops that enable eq and strobe change only
+# while clk is low, when their gates hold the gated clock, eq and strobe low.
+# Nothing passes from them through a gate, so those paths are false. The flops
+# are clocked from behind the clock gate, so they switch after the fall has
 # reached the eq and strobe gates.
-set_false_path -from [all_registers -level_sensitive] -to [all_outputs]
+set_false_path -from [get_cells {gate_open*}] -to [all_outputs]
 set_false_path -from [all_registers -edge_triggered] -to [get_ports {eq strobe}]
 
 # Input drivers
@@ -60,13 +60,14 @@ set_max_delay 10 -ignore_clock_latency -from [get_ports {en bias_ok}]
 set_false_path -hold -from [get_ports {en bias_ok}]
 
 # Trial code
-# The decision reaches the DAC through trim in the high phase, and the error
-# amplifier needs about 55 ns to settle while its output is still equalised,
-# so trim must arrive 60 ns before the fall. At the fall the same code is
-# registered, and trim can glitch until the register and the next bit's
-# logic have switched. That must be over within 10 ns of the fall, and the
-# core must keep the output equalised for that long. An output delay of
-# 240 ns against the rise, 250 ns after the fall, sets that bound.
+# trim comes from latches that are open while eq is high, so it moves only in
+# the high phase of a search. The decision reaches the DAC through them, and
+# the error amplifier needs about 55 ns to settle while its output is still
+# equalised, so trim must arrive 60 ns before the fall. The latches close with
+# eq, before the code register switches, so trim holds through the fall into
+# the core's own latches, which close 1 to 2 ns later. The bound of 240 ns
+# against the rise keeps any path that could still reach trim after the fall
+# within 10 ns of it.
 set_output_delay -clock clk -clock_fall -max 60 [get_ports {trim[*]}]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports {trim[*]}]
 set_output_delay -clock clk -max 240 -add_delay [get_ports {trim[*]}]
