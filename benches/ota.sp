@@ -2,6 +2,8 @@
 .include ../cells/swaldo_bias.spice
 .include ../cells/swaldo_ota.spice
 .include ../cells/swaldo_dac.spice
+.include ../cells/swaldo_calsw.spice
+.include ../cells/swaldo_strongarm.spice
 
 .param vgate=1.0
 .csparam supply={vdd}
@@ -15,7 +17,8 @@ rreference vrs vref 1k
 
 * Bias, amplifier and DAC at mid-scale
 xbias vin 0 en vref ib_ota ib_dac ok 0 0 ota_tail swaldo_bias
-xota vin 0 ib_ota inp vref out diode ota_tail swaldo_ota
+xota vin 0 ib_ota inp inn out diode ota_tail swaldo_ota
+vinn inn vref dc 0
 vd5 d5 0 {vdd}
 vdlow dlow 0 0
 vn5 n5 0 0
@@ -25,7 +28,30 @@ xdac 0 ib_dac out diode d5 dlow dlow dlow dlow dlow n5 nlow nlow nlow nlow nlow 
 * Differential input through the divider's source resistance, output held at a gate voltage
 vdiff inps vref dc 0 ac 1
 rfb inps inp 3.07k
-vhold out 0 {vgate}
+vhold hold 0 {vgate}
+lhold out hold 1e-12
+
+* Calibration switches, comparator and wire loads, joined only for the decision noise
+* S2 holds the gate at vin while calibrating, and sense is at 0 V with vout down.
+vcal cal 0 {vdd}
+vcaln cal_n 0 0
+veq eq 0 0
+veqn eq_n 0 {vdd}
+vstrobe strobe 0 0
+xsw vin 0 cal cal_n eq eq_n cal_out cal_diode vin 0 vrs cal_inp swaldo_calsw
+xsa vin 0 strobe cal_out cal_diode cmp swaldo_strongarm
+cwout cal_out 0 20f
+cwdiode cal_diode 0 20f
+cwinp cal_inp 0 10f
+rjoinout out cal_out 1e12 noisy=0
+rjoindiode diode cal_diode 1e12 noisy=0
+rjoininp inp cal_inp 1e12 noisy=0
+
+* Park the comparator's inputs until they are joined
+* Left on 1 TOhm alone, they sent every point of the DC sweeps into gmin stepping.
+vpark park 0 {vdd-0.55}
+rparkout cal_out park 1 noisy=0
+rparkdiode cal_diode park 1 noisy=0
 
 * Guess the bias nodes near tt until the first operating point replaces them
 .param guess_pbias={vdd-0.61} guess_nbias=0.64 guess_vg={vdd-0.69} guess_rv={vref}
@@ -107,6 +133,7 @@ alter @vnlow[dc] = 0
 op
 let trim_step_mv = abs(i(vhold) - $zero)/(63*$transconductance)*1000
 print trim_step_mv
+set step = "$&trim_step_mv"
 alter @vdlow[dc] = 0
 alter @vnlow[dc] = $high
 
@@ -143,6 +170,59 @@ let value = offsets[1]
 echo "offset_mid_mv = $&value"
 let value = offsets[2]
 echo "offset_bottom_mv = $&value"
+
+* Join the calibration loads, put both inputs on vref through S3 and release out at the balance point
+* The hold's inductor keeps out's operating point and leaves the node free at every frequency analysed.
+alterparam vgate = $balance
+reset
+alter rfb = 1e12
+alter @rfb[noisy] = 0
+alter @vdiff[acmag] = 0
+alter @vinn[acmag] = 1
+alter rjoinout = 1m
+alter rjoindiode = 1m
+alter rjoininp = 1m
+alter rparkout = 1e12
+alter rparkdiode = 1e12
+alter lhold = 1e6
+
+* Leave out the reference's 1 kOhm source resistance, which is the bench's and not the regulator's
+alter @rreference[noisy] = 0
+op
+
+* Measure the released output's gain and pole
+ac dec 20 1k 100meg
+let cal_response = mag(v(out) - v(diode))
+meas ac cal_gain find cal_response at=1k
+let cal_response_db = db(cal_response)
+let cal_edge = db(cal_gain) - 3.0103
+meas ac cal_pole when cal_response_db=cal_edge fall=1
+set gain_released = "$&cal_gain"
+set pole_released = "$&cal_pole"
+
+* Integrate the decision noise at the OTA input, from 30 kHz to 100 MHz
+* A decision reads out 250 ns after eq opens, when the output pole still leaves a = exp(-250 ns/tau)
+* of the way to go. The decision's gain is then 1 - a of the DC gain, and the output noise counts with
+* the weight |1 - a exp(-j 2 pi f 250 ns)|^2. Noise below 30 kHz, 1/(2 pi e^0.577 3 us), moves the same
+* bit of two searches 3 us apart alike. KLU aborts .noise, so this analysis uses Sparse.
+option sparse
+destroy all
+noise v(out,diode) vinn dec 100 30k 100meg
+setplot noise1
+let remaining = exp(-2*pi*$pole_released*250n)
+let weight = 1 - 2*remaining*cos(2*pi*frequency*250n) + remaining*remaining
+let spread = integ(weight*onoise_spectrum*onoise_spectrum)
+let last = length(frequency) - 1
+let decision_noise_uv = sqrt(spread[$&last])/($gain_released*(1 - remaining))*1e6
+print decision_noise_uv
+
+* Estimate the chance of a third and a fourth search
+* Two searches differ with a chance of 2 sigma/(sqrt(pi) step) for offsets spread evenly over a step.
+* The noise of each search is independent of the others', so once two searches differ the third
+* repeats the second's code half the time.
+let third_search_pct = 200*decision_noise_uv/(sqrt(pi)*$step*1000)
+let fourth_search_pct = third_search_pct/2
+print third_search_pct fourth_search_pct
 .endc
 
 .end
