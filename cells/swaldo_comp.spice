@@ -16,7 +16,7 @@ xcc10 gate x sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc11 gate x sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Nulling device on the output side
-xmz x b vout vout sky130_fd_pr__pfet_01v8_lvt w=180 l=0.6 nf=15 ad=24.4 as=27.8 pd=182.7 ps=206.4 $ triode; Rz gm(Mp) = (W/L)p / (W/L)z = 8 in strong inversion, 8.7 to 9.8 over the loads at tt
+xmz x b vout vout sky130_fd_pr__pfet_01v8_lvt w=180 l=0.6 nf=15 ad=24.4 as=27.8 pd=182.7 ps=206.4 $ in triode, where Rz gm(Mp) = (W/L)p / (W/L)z = 8 in strong inversion and 8.7 to 9.8 over the loads at tt
 xmzb b b vout vout sky130_fd_pr__pfet_01v8_lvt w=24 l=0.6 nf=2 ad=7.0 as=10.4 pd=25.2 ps=49.2 $ Mp/60 at Mp's current density, sets node B
 
 * Replica cascode, holds rep at vout

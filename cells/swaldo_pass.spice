@@ -3,7 +3,7 @@
 .subckt swaldo_pass vin gate vout rep cal_n b boost boost_dac
 
 * Pass device and its 1:60 replica
-xmp vout gate vin vin sky130_fd_pr__pfet_01v8_lvt w=1440 l=0.6 nf=120 ad=418 as=421 pd=1510 ps=1534 $ 5 mA at ss_cold with the gate near 0.75 V; L 0.6 keeps the gate 0.2 V below vin at ff_hot and light load
+xmp vout gate vin vin sky130_fd_pr__pfet_01v8_lvt w=1440 l=0.6 nf=120 ad=418 as=421 pd=1510 ps=1534 $ carries 5 mA at ss_cold with the gate near 0.75 V, and its 0.6 um length keeps the gate 0.2 V below vin at ff_hot and light load
 xmrep rep gate vin vin sky130_fd_pr__pfet_01v8_lvt w=24 l=0.6 nf=2 ad=7.0 as=10.4 pd=25.2 ps=49.2 $ two of Mp's 12 um fingers, N = 60
 
 * Boost replicas, one of Mp's fingers each
