@@ -78,7 +78,7 @@ The corners of every figure below are tt (1.8 V, 27 C); ss_cold (ss, 1.62 V, -40
 Operation
 ---------
 
-While ``en`` is low, or while the bias, the rail (above 1.52 V rising and 1.44 V falling, bias bench in the run of the figures table) or the reference (above 22/43 of vin) is not up, the controller is held in reset, the pass device is held off and ``vout`` falls to 0 V. Once all three are up, the controller counts four clocks, then searches for the trim code, testing one bit every two clocks from the MSB down. For each bit the error amplifier's inputs are shorted to ``vref``, its output is equalised to its mirror's diode node, released, and compared with it by a StrongARM latch half a clock later. The search is repeated at once until two searches in a row give the same code, so a reference that is still settling is followed to its final value. After the second search, or the fourth if the code keeps moving, ``cal`` falls, the loop closes, ``ready`` rises and the controller stops its own clock. A fall of ``en`` or of the internal ``bias_ok`` starts a new calibration.
+While ``en`` is low, or while the bias, the rail (above 1.52 V rising and 1.44 V falling, bias bench in the run of the figures table) or the reference (above 22/43 of vin) is not up, the controller is held in reset, the pass device is held off and ``vout`` falls to 0 V. Once all three are up, the controller waits four clock periods, then searches for the trim code, one bit per clock from the MSB down. For each bit the error amplifier's inputs are shorted to ``vref`` and its output is equalised to its mirror's diode node while the clock is high, with the trial code on the DAC. The output is released at the falling edge, and at the next rising edge a StrongARM latch compares it with the diode node. The decision reaches the DAC during that high phase, while the output is equalised again for the next bit. The search is repeated at once until two searches in a row give the same code, so a reference that is still settling is followed to its final value. After the second search, or the fourth if the code keeps moving, ``cal`` falls, the loop closes, ``ready`` rises and the controller stops its own clock. A fall of ``en`` or of the internal ``bias_ok`` starts a new calibration.
 
 The controller leaves reset only on clock edges. If clk is stopped when ``en`` rises again or the rail recovers, the controller stays in reset, the pass device stays off and ``vout`` stays at 0 V until the clock runs. The clock must therefore run from each rise of ``en``, and after each fall of the supply-good flag, until ``ready`` is high.
 
@@ -91,11 +91,17 @@ The controller leaves reset only on clock edges. If clk is stopped when ``en`` r
    * - Bias start after ``en`` (row bias_startup)
      - up to 2 us
    * - Reset release and settling
-     - 6 clocks, 3 us
-   * - Two searches of six bits, two clocks each
-     - 12 us
-   * - From ``en`` to ``vout`` within 1% of its final value (row startup)
-     - 17.9 us worst, at ss_cold, with two searches
+     - 4 clocks, 2 us
+   * - Two searches of six bits, one clock each
+     - 6 us
+   * - A third and a fourth search, when the code moves
+     - 3 us each
+   * - From ``en`` to ``vout`` within 1% of its final value with two searches (row startup)
+     - POWERUP_TWO
+   * - The longest power-up that the controller allows, four searches (row startup)
+     - POWERUP_FOUR
+
+In silicon a part whose offset sits close to a decision threshold can find codes one step apart in two searches, because the error amplifier's noise moves each decision. ngspice's transient has no device noise, so the chance is an estimate from ``.noise`` (ota bench in the run of the figures table): NOISE_SENTENCE The controller stops after four searches whatever the codes, and the startup bench's case with the input skew ramping through the calibration, which forces all four, stays within row startup at every corner.
 
 .. image:: powerup.png
 

@@ -148,4 +148,34 @@ The model powered up with cal unknown
    The model's supply-good flag starts at 0 with no edge, so in Icarus the controller's outputs stay unknown until its first clock edge. Its gate selection treated an unknown cal as a closed loop, the output rose toward vin for 250 ns and the Miller capacitor charged far off its operating point. The model now treats an unknown cal as calibrating, as the reset state does in the circuit.
 
 A calibration took three searches in one CI run
-   In the CI run of commit b34ca44, the trim bench's run as drawn at ss_cold took three searches (codes 33, then 31 and 31), where every other run of the same deck took two. Three reruns of that deck on the same netlists and the same controller library all took two, and the failing run's transient had 9206 points against 7394, so a transient with d_cosim is not exactly repeatable on this machine, and a decision a fraction of a step from its threshold can go either way. The controller did what it must, but the loop closed at 22.5 us, inside the bench's 50 uA window at 22 to 24 us, and trim_skew read 117.6 mV. The trim bench's windows now start at 32 us, after the longest calibration of four searches. A third search also puts the power-up near 24 us at ss_cold, past the 20 us of row startup. ngspice's transient has no device noise, so the benches cannot show how often comparator noise adds a search to a part whose offset sits at a decision threshold.
+   In the CI run of commit b34ca44, the trim bench's run as drawn at ss_cold took three searches (codes 33, then 31 and 31), where every other run of the same deck took two. Three reruns of that deck on the same netlists and the same controller library all took two, and the failing run's transient had 9206 points against 7394, so a transient with d_cosim is not exactly repeatable on this machine, and a decision a fraction of a step from its threshold can go either way. The controller did what it must, but the loop closed at 22.5 us, inside the bench's 50 uA window at 22 to 24 us, and trim_skew read 117.6 mV. The trim bench's windows now start at 32 us, after the longest calibration of four searches. A third search also puts the power-up near 24 us at ss_cold, past the 20 us of row startup. ngspice's transient has no device noise, so the benches cannot show how often comparator noise adds a search to a part whose offset sits at a decision threshold. The ota bench now estimates it from ``.noise`` (see the next section).
+
+The one-bit-per-clock search
+----------------------------
+
+The figures in this section come from ``signoff sim signoff/swaldo.toml BENCH --corner CORNER`` on a scratch copy of the working tree while designing, with the drawn blocks extracted, except where a note names a scratch deck. Failing versions are not committed, so those figures cannot be reproduced from this tree.
+
+A third search took the power-up past 20 us
+   With two clocks a bit, a search took 6 us, and a power-up that needed a third search took about 24 us at ss_cold against the 20 us of row startup. The ota bench now estimates the decision noise at the error amplifier's input from ``.noise``: 47 to 65 uV rms over the four corners against a trim step near 0.36 mV, so 14 to 20% of power-ups need a third search and half of those a fourth. The controller now decides one bit per clock. It equalises while the clock is high, integrates while it is low, strobes at the rise, and shows the decision on ``trim`` during that high phase, so the next trial settles while the output is still equalised. It also settles for two clocks after reset in place of four. Four searches then take 12 us, and the startup bench's case with the skew ramping through the calibration, which takes all four, was 17.1 us at ss_cold.
+
+The noise weighting of the integrate-and-compare step
+   The released output node has a pole at 0.50 to 0.75 MHz, so in the 250 ns integration the output reaches only 54 to 69% of its DC gain, while noise above 1/(250 ns) is not reduced by the same factor. Integrating the output noise over the DC gain from 30 kHz to 2 MHz gave 25.2 uV at tt, and the input-referred spectrum over the same band 48.6 uV. The bench now weights the output noise by the step's own transfer, which a scratch transient at tt with the equaliser toggling and a sine at the input matched within 1 to 3% from 0.05 to 7.3 MHz, and gives 53.0 uV at tt. The lower edge, 30 kHz, leaves out noise slow enough to move two searches 3 us apart alike, and moving it to 300 kHz changes the figure by 4%. The largest contributors are the tail mirror's reference device (26 to 31%) and S3's bypass PMOS (17 to 18.5%).
+
+The equaliser raced the comparator
+   The comparator is strobed on the same clock edge that starts the next equalisation. With ``eq`` buffered like the other controls, the equaliser's PMOS turned on 0.14 to 0.25 ns after the strobe at ss_cold, while the latch's done flag rose 0.9 to 1.07 ns after it (startup deck with internal probes). One delay cell in the ``eq`` path was not enough: the hold-off, taken from the buffered strobe, rose after the delayed ``eq``, and ``eq`` pulsed 25 times for 12 strobes. The core now holds ``eq`` off while the strobe is high and done is low, with the hold-off taken from the controller's strobe ahead of its buffer and two delay cells on ``eq``. ``eq`` then closes 0.5 ns after done at ss_cold and 0.2 ns after it at ff_hot.
+
+The next trial bit moved the DAC while the latch decided
+   The controller sets the next trial bit on the strobe's edge, so the DAC's switches moved while the latch was deciding. The trim bench at ss_cold read trim_skew 0.83 mV, against 0.46 mV with two clocks a bit, and trim_comparator 1.12 mV. Latches in the core now pass the code to the DAC only while ``eq`` is applied, or once calibrated, and the same bench read 0.458 and 0.746 mV.
+
+trim glitched at each fall
+   With ``trim`` a mux between the combinational next code and the code register, selected by the strobe, it showed the old code at each fall until the register had switched. The core's latches close 1 to 2 ns after the fall, so a bound of 3 ns on ``trim`` after the fall was added to the flow's constraints, and the flow could not meet it: hold slack -2.16 ns at the fast corner, because the mux's select is the gated clock, which the repair cannot delay. ``trim`` now comes from latches in the controller that are open while ``eq`` is high, which close before the register switches, and the flow meets setup and hold at both corners.
+
+A ramp of half the rate let two searches agree
+   The startup bench's first ramp of the input skew moved it by 1.5 mV in each search. At ss_cold its searches found codes 36, 32 and 32, because the third search's first decision kept the MSB while the skew was still just above that threshold, and the ramp then clipped it at 32. The calibration stood after three searches. At 3 mV a search, about nine steps, no two searches can agree, and the case took four searches at ss_cold.
+
+The controller's smoke deck and its bench read the next code
+   The smoke deck's stand-in comparator latched the code at the strobe, which now already shows the next trial, and found code 32 in place of 19. It now takes the code 125 ns into each low phase. The model's comparator had the same race in principle, although Icarus read the old code in that run. It now decides on the code held through the integration.
+
+The flow's setup slack read zero
+   The clock gate's latch borrows about 1.1 ns of the low phase, and OpenSTA gives a latch end that borrows a slack of exactly 0 and charges the borrowed time to the latch's own paths, where it is still checked. The flow bench's worst setup slack now leaves out latch ends that borrow and prints the borrowed time beside it.
+

@@ -269,3 +269,46 @@ The boost was reviewed before design work, from the plan and the released design
      - Eats the trim and ground-current margins
      - Mb and Mbd are each one of Mp's 12/0.6 um fingers, with their drains held at vout by cascodes on node B, the gate of Mzb, which became a port of the drawn Miller network.
      - Pass bench, I(Mb)·120/I(Mp) and the same for Mbd from 50 uA to 5 mA (row replica_ratio at every corner, 4.0% at ff_hot of record; row replica_ratio_mismatch, 10 samples at ss_cold and ff_hot, open at ff_hot)
+
+Cases from the review of the boosted regulator
+----------------------------------------------
+
+The boosted regulator (every locked row met at four corners, three blocks drawn) was reviewed again with single benches on a scratch copy, a ``.noise`` deck of the calibration's decision among them, and the faster search of the next section was reviewed before design work. Figures marked *of record* come from the CI run that the README names, and the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R12
+     - A part whose offset sits near a decision threshold, any corner. The error amplifier's noise at the decision makes two searches differ, and with a search of 6 us a third search took the power-up at ss_cold from 17.9 us to about 24 us, against 20 us. ngspice's transient has no device noise, so no bench saw it.
+     - Blocks row startup in silicon for about one part in seven
+     - The controller decides one bit per clock (C4) and settles for two clocks after reset in place of four, so four searches take 12 us. The ota bench estimates the decision noise with ``.noise`` and prints the chance of a third and a fourth search.
+     - Startup bench, a case with the input skew ramping 3 mV a search, which forces four searches (row startup, R12_STARTUP of record). Ota bench, decision noise and search chances at every corner (R12_NOISE of record). Controller bench, a flipped decision, the longest calibration and 2000 power-ups with a seeded decision noise sized from the ota bench (row logic_bench).
+   * - R13
+     - R13_CASE
+     - Misses the specification at light load
+     - R13_FIX
+     - R13_TEST
+
+Cases from the review of the faster search
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - C4
+     - One bit per clock at a 50% duty cycle: the compare falls on the rising edge that starts the next bit, so a decision registered there reaches the DAC as the next integration starts. The power-up table also had four clocks of settling where the controller had six, so four searches filled the 20 us exactly.
+     - Breaks the faster search
+     - The decision reaches the DAC through ``trim`` during the high phase after the strobe, while the output is equalised again, and is registered at the fall. Two faults that the change brought were mended in the core and the controller (design notes): the equaliser is held off until the comparator's done flag rises, latches in the core pass the code to the DAC only while the output is equalised, and ``trim`` leaves the controller through latches that hold it through each fall.
+     - Startup bench's ramping case at every corner (row startup); trim bench (rows trim_skew, trim_step and trim_late_reference); flow bench (rows flow_setup_slack and flow_hold_slack)
