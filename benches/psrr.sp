@@ -1,4 +1,4 @@
-* swaldo supply rejection at 5 mA
+* swaldo supply rejection at 5 mA and 50 uA
 .include ../cells/swaldo_core.spice
 
 .param iload=5m
@@ -13,6 +13,8 @@ iload vout 0 {iload}
 .control
 set num_threads=1
 alter @vsupply[acmag] = 1
+
+* Heavy load
 op
 ac dec 20 1 100meg
 let rejection = db(v(vin)/v(vout))
@@ -20,6 +22,18 @@ meas ac dc_db find rejection at=10
 meas ac f100k_db find rejection at=100k
 meas ac f1m_db find rejection at=1meg
 wrdata psrr.txt rejection
+
+* Light load, where the OTA tail is I0 alone
+alterparam iload = 50u
+reset
+alter @vsupply[acmag] = 1
+op
+ac dec 20 1 100meg
+let rejection = db(v(vin)/v(vout))
+meas ac light_dc_db find rejection at=10
+meas ac light_f100k_db find rejection at=100k
+meas ac light_f1m_db find rejection at=1meg
+wrdata psrr_light.txt rejection
 .endc
 
 .end
