@@ -4,19 +4,23 @@
 
 * Beta multiplier core
 xn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, long for low Vds sensitivity
-xn2a pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 units
-xn2b pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 units
-xn2c pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 units
-xn2d pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ K = 4 units
+
+* K = 4 units
+xn2a pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2b pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2c pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2d pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1 nbias pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, 0.625 uA
 xp2 pbias pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference unit
-xr1 degen deg1 vss sky130_fd_pr__res_high_po w=0.35 l=33 $ three in series set 0.625 uA
-xr2 deg1 deg2 vss sky130_fd_pr__res_high_po w=0.35 l=33 $ three in series set 0.625 uA
-xr3 deg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=33 $ three in series set 0.625 uA
+
+* Degeneration, three in series set 0.625 uA
+xr1 degen deg1 vss sky130_fd_pr__res_high_po w=0.35 l=33
+xr2 deg1 deg2 vss sky130_fd_pr__res_high_po w=0.35 l=33
+xr3 deg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=33
 
 * OTA tail reference, two and a half units
 xo1 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 of 37 uA at tt, which sets the first slew of a step from 0.1 mA
-xo2 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+xo2 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo3 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit
 
 * Boost into the OTA tail, seven times Mb's current
@@ -45,9 +49,9 @@ xdn2 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16
 xdn3 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn4 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn5 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdno dflip boost_dac vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=2 ad=0.33 as=0.33 pd=2.88 ps=2.88
-xdpd dflip dflip vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdpo ib_dac dflip vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdno dac_boost_mirror boost_dac vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=2 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xdpd dac_boost_mirror dac_boost_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdpo ib_dac dac_boost_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC reference from vref across a resistor
 * The trim step at the OTA input is Iu/gm1. The beta multiplier sets gm1 near ln(K)/R, flat in temperature,
@@ -88,13 +92,19 @@ xoffn nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 * outdraw the weak pull-up. The MIM cap lifts down on a fast rail ramp, before the
 * long pull-up stack conducts.
 xpre down en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ presets the kick while off
-xpu1 pu1 enb vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xpu2 pu2 enb pu1 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xpu3 pu3 enb pu2 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
-xpu4 down enb pu3 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+
+* Weak pull-up
+xpu1 pu1 enb vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2 pu2 enb pu1 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3 pu3 enb pu2 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4 down enb pu3 vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcup down vin sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 75 fF, lifts down on a fast rail ramp
-xpda down nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units beat the pull-up
-xpdb down nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units beat the pull-up
+
+* Pull-down, two units beat the pull-up
+xpda down nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdb down nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Kick
 xkick pbias down kick vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ limits the kick overshoot
 xkicken kick en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks the kick while off
 
@@ -102,50 +112,52 @@ xkicken kick en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xflp flow pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit
 xfln flow down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* Supply divider, tap at 34/43 of vin, rising trip near 1.52 V
-xdv1 vin dv1 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv2 dv1 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv3 dv2 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv4 dv3 dv4 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv5 dv4 dv5 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv6 dv5 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv7 dv6 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv8 dv7 dv8 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv9 dv8 tap vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv10 tap dv10 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv11 dv10 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv12 dv11 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv13 dv12 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv14 dv13 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv15 dv14 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv16 dv15 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv17 dv16 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv18 dv17 dv18 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv19 dv18 dv19 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv20 dv19 dv20 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv21 dv20 dv21 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv22 dv21 dv22 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv23 dv22 dv23 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv24 dv23 dv24 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv25 dv24 dv25 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv26 dv25 dv26 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv27 dv26 dv27 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv28 dv27 dv28 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv29 dv28 dv29 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv30 dv29 dv30 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv31 dv30 dv31 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv32 dv31 dv32 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv33 dv32 dv33 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv34 dv33 dv34 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv35 dv34 dv35 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv36 dv35 dv36 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv37 dv36 dv37 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv38 dv37 dv38 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv39 dv38 dv39 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv40 dv39 dv40 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv41 dv40 dv41 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv42 dv41 dv42 vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
-xdv43 dv42 dvbot vss sky130_fd_pr__res_high_po w=0.35 l=42 $ unit
+* Supply divider of 43 units, tap at 34/43 of vin, rising trip near 1.52 V
+xdv1 vin dv1 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv2 dv1 dv2 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv3 dv2 dv3 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv4 dv3 dv4 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv5 dv4 dv5 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv6 dv5 dv6 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv7 dv6 dv7 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv8 dv7 dv8 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv9 dv8 tap vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv10 tap dv10 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv11 dv10 dv11 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv12 dv11 dv12 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv13 dv12 dv13 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv14 dv13 dv14 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv15 dv14 dv15 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv16 dv15 dv16 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv17 dv16 dv17 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv18 dv17 dv18 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv19 dv18 dv19 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv20 dv19 dv20 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv21 dv20 dv21 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv22 dv21 dv22 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv23 dv22 dv23 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv24 dv23 dv24 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv25 dv24 dv25 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv26 dv25 dv26 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv27 dv26 dv27 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv28 dv27 dv28 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv29 dv28 dv29 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv30 dv29 dv30 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv31 dv30 dv31 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv32 dv31 dv32 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv33 dv32 dv33 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv34 dv33 dv34 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv35 dv34 dv35 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv36 dv35 dv36 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv37 dv36 dv37 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv38 dv37 dv38 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv39 dv38 dv39 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv40 dv39 dv40 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv41 dv40 dv41 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv42 dv41 dv42 vss sky130_fd_pr__res_high_po w=0.35 l=42
+xdv43 dv42 dvbot vss sky130_fd_pr__res_high_po w=0.35 l=42
+
+* Divider switch
 xdven dvbot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.2% of the divider
 
 * Hysteresis, tap at 34/41 of vin while bias_ok is high, falling trip near 1.45 V
@@ -186,10 +198,14 @@ xgp1 okb en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 p
 xgp2 okb flow vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 xgp3 okb vgood vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 xgp4 okb refgood vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
-xgn1 okb en gn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of four
-xgn2 gn1 flow gn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of four
-xgn3 gn2 vgood gn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of four
-xgn4 gn3 refgood vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of four
+
+* Pull-down stack of four
+xgn1 okb en gn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn2 gn1 flow gn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn3 gn2 vgood gn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn4 gn3 refgood vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Output
 xcokb okb vin sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF, holds okb high through a fast rail ramp
 xokp bias_ok okb vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
 xokn bias_ok okb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds bias_ok low on a fast rail ramp
@@ -214,6 +230,6 @@ cw16 cmpr vss 5f
 cw17 refgood vss 5f
 cw18 boost vss 10f
 cw19 boost_dac vss 10f
-cw20 dflip vss 5f
+cw20 dac_boost_mirror vss 5f
 
 .ends swaldo_bias
