@@ -128,6 +128,7 @@ def main():
         "TRIM_STEP_HEAVY": (amplifier["full_heavy"] - amplifier["zero_heavy"]) / (63 * amplifier["gm1_heavy"]),
         "I_LIGHT": LIGHT,
         "I_HEAVY": HEAVY,
+        "VSG_LIGHT": vdd - passive["gate_light"],
         "VSG_HEAVY": vdd - passive["gate_heavy"],
         "GM_LIGHT": passive["gm_light"],
         "GM_HEAVY": passive["gm_heavy"],

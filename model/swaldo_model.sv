@@ -21,6 +21,7 @@ module swaldo_model #(
     // Pass device at 50 uA and 5 mA
     parameter real I_LIGHT    = 50e-6,     // A
     parameter real I_HEAVY    = 5e-3,      // A
+    parameter real VSG_LIGHT  = 0.3410,    // V
     parameter real VSG_HEAVY  = 0.7101,    // V
     parameter real GM_LIGHT   = 0.9203e-3, // S
     parameter real GM_HEAVY   = 34.93e-3,  // S
@@ -87,14 +88,12 @@ module swaldo_model #(
     real rz_exponent;
     real gm1_exponent;
     real dac_boost;
-    real vg_run;
 
     initial begin
         vout = 0.0;
         gm_exponent  = $ln(GM_HEAVY / GM_LIGHT) / $ln(I_HEAVY / I_LIGHT);
         gds_exponent = $ln(GDS_HEAVY / GDS_LIGHT) / $ln(I_HEAVY / I_LIGHT);
         rz_exponent  = $ln(RZ_LIGHT / RZ_HEAVY) / $ln(I_HEAVY / I_LIGHT);
-        vg_run       = VIN_RUN - VSG_HEAVY;
 
         // gm1 follows the tail as a power law, and the DAC unit as a line in the pass current
         gm1_exponent = (BOOST * I_HEAVY > 0.05 * I0)
@@ -157,7 +156,7 @@ module swaldo_model #(
 
     // Step the continuous parts
     always #(STEP) begin : step
-        real dt, dvin, load, weight;
+        real dt, dvin, load, weight, demand, held, vsg_held;
         real cgs, cgd, go, gsup, rz;
         real isat, gds, ipass, itail, iota, iz, igate, iout, iload_now;
         real qgate, qout, det, dvgate, dvout;
@@ -196,13 +195,22 @@ module swaldo_model #(
         // Rz follows I(Mp)/N through the replica
         rz = RZ_HEAVY * (load / I_HEAVY) ** (-rz_exponent);
 
+        // Output conductance around the load's gate
+        // Its reference follows the pass current that the load input calls for, not I(Mp), because
+        // a reference that moved with the gate would reverse the conductance at light load.
+        demand = iload + G_DIV * VOUT_RUN;
+        held = (demand > 1e-7) ? $ln(demand / I_LIGHT) / $ln(I_HEAVY / I_LIGHT) : 0.0;
+        if (held < 0.0) held = 0.0;
+        if (held > 1.0) held = 1.0;
+        vsg_held = VSG_LIGHT + held * (VSG_HEAVY - VSG_LIGHT);
+
         // Error amplifier into the gate, or S2 while calibrating or in reset
         ipass_now = ipass;
         itail = tail(ipass);
         iota = 0.0;
         if (bias_up)
             iota = itail * $tanh(gm1(ipass) * (BETA * vout - vref + offset(trim)) / itail)
-                 - go * (vgate - vg_run) + gsup * (vin - VIN_RUN);
+                 - go * (vgate - VIN_RUN + vsg_held) + gsup * (vin - VIN_RUN);
         igate = (cal === 1'b0) ? iota : (vin - vgate) / R_S2;
 
         // Miller branch from the gate through Cc and Rz to vout
