@@ -157,34 +157,44 @@ def main():
     for name, value in parameters.items():
         print(f"param_{name.lower()} = {value:.6g}")
 
-    # Run the model with the tone
-    print("model: running the model in Icarus", flush=True)
-    image = os.path.join(folder, "model.vvp")
-    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", image,
-                    "-Pswaldo_ripple_tb.VDD=" + repr(vdd), "-Pswaldo_ripple_tb.VREF=" + repr(vref),
-                    "-Pswaldo_ripple_tb.ILOAD=" + repr(HEAVY), "-Pswaldo_ripple_tb.TONE=" + repr(TONE),
-                    os.path.join(ROOT, "model", "swaldo_model.sv"), os.path.join(ROOT, "model", "ripple_tb.sv"),
-                    os.path.join(ROOT, "logic", "swaldo_ctrl.sv")], cwd=folder, check=True)
-    result = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True)
-    print(result.stdout, end="")
-    if result.returncode != 0 or "ready at" not in result.stdout:
-        fail("the model did not power up")
+    # Run the model with the tone at each load
+    for load, label, record in ((HEAVY, "5 mA", "model_vout.txt"), (LIGHT, "50 uA", "model_vout_light.txt")):
+        print(f"model: running the model in Icarus at {label}", flush=True)
+        image = os.path.join(folder, record.replace(".txt", ".vvp"))
+        subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", image,
+                        "-Pswaldo_ripple_tb.VDD=" + repr(vdd), "-Pswaldo_ripple_tb.VREF=" + repr(vref),
+                        "-Pswaldo_ripple_tb.ILOAD=" + repr(load), "-Pswaldo_ripple_tb.TONE=" + repr(TONE),
+                        f'-Pswaldo_ripple_tb.RECORD="{record}"',
+                        os.path.join(ROOT, "model", "swaldo_model.sv"), os.path.join(ROOT, "model", "ripple_tb.sv"),
+                        os.path.join(ROOT, "logic", "swaldo_ctrl.sv")], cwd=folder, check=True)
+        result = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True)
+        print(result.stdout, end="")
+        if result.returncode != 0 or "ready at" not in result.stdout:
+            fail(f"the model did not power up at {label}")
 
-    # Run the transistors with the same tone
+    # Run the transistors with the same tone at each load
     print("model: running the transistors with the tone", flush=True)
     run_deck("ripple.sp", folder, [])
 
-    # Compare the ripple at 100 kHz over the same periods of the tone
-    model_ripple = tone_amplitude(os.path.join(folder, "model_vout.txt"), 1)
-    model_tone = tone_amplitude(os.path.join(folder, "model_vout.txt"), 2)
-    transistor_ripple = tone_amplitude(os.path.join(folder, "transistor_vout.txt"), 1, SETTLED)
-    transistor_tone = tone_amplitude(os.path.join(folder, "transistor_vout.txt"), 3, SETTLED)
-    print(f"model_tone_mv = {model_tone * 1e3:.4f}")
-    print(f"transistor_tone_mv = {transistor_tone * 1e3:.4f}")
-    print(f"model_ripple_mv = {model_ripple * 1e3:.4f}")
-    print(f"transistor_ripple_mv = {transistor_ripple * 1e3:.4f}")
-    print(f"psrr_100k_db = {20 * math.log10(model_tone / model_ripple):.3f}")
-    print(f"transistor_psrr_100k_db = {20 * math.log10(transistor_tone / transistor_ripple):.3f}")
+    # Compare the ripple at 100 kHz over the same periods of the tone, 5 mA first
+    compare(folder, "model_vout.txt", "transistor_vout.txt", "")
+    compare(folder, "model_vout_light.txt", "transistor_vout_light.txt", "_light")
+
+
+def compare(folder, model_record, transistor_record, suffix):
+    """Print the ripple of the model and of the transistors at one load, and their distance.
+
+    The distance is printed as ripple_error_db at both loads, so that row model_agreement holds both."""
+    model_ripple = tone_amplitude(os.path.join(folder, model_record), 1)
+    model_tone = tone_amplitude(os.path.join(folder, model_record), 2)
+    transistor_ripple = tone_amplitude(os.path.join(folder, transistor_record), 1, SETTLED)
+    transistor_tone = tone_amplitude(os.path.join(folder, transistor_record), 3, SETTLED)
+    print(f"model_tone{suffix}_mv = {model_tone * 1e3:.4f}")
+    print(f"transistor_tone{suffix}_mv = {transistor_tone * 1e3:.4f}")
+    print(f"model_ripple{suffix}_mv = {model_ripple * 1e3:.4f}")
+    print(f"transistor_ripple{suffix}_mv = {transistor_ripple * 1e3:.4f}")
+    print(f"psrr_100k{suffix}_db = {20 * math.log10(model_tone / model_ripple):.3f}")
+    print(f"transistor_psrr_100k{suffix}_db = {20 * math.log10(transistor_tone / transistor_ripple):.3f}")
     print(f"ripple_error_db = {abs(20 * math.log10(model_ripple / transistor_ripple)):.3f}")
 
 

@@ -12,6 +12,7 @@ module swaldo_ripple_tb;
     parameter real T_TONE  = 20000.0; // ns
     parameter real T_START = 30000.0; // ns
     parameter real T_END   = 60000.0; // ns
+    parameter string RECORD = "model_vout.txt";
 
     real  vin = 0.0;
     real  vref = 0.0;
@@ -45,7 +46,7 @@ module swaldo_ripple_tb;
 
     // Power up, then record vout
     initial begin
-        samples = $fopen("model_vout.txt", "w");
+        samples = $fopen(RECORD, "w");
         vref = VREF;
         iload = ILOAD;
         #1000 en = 1'b1;

@@ -213,7 +213,11 @@ def draw_model(head, reuse):
     plt, figure, (axis,) = new_figure(1)
     for corner in corners:
         folder = simulate("model", corner, head, reuse=reuse)
-        printed = dict(re.findall(r"^(\w+) = (\S+)$", (folder / "command.log").read_text(), re.MULTILINE))
+
+        # Keep the first of each figure, since the bench prints ripple_error_db at 5 mA and then at 50 uA
+        printed = {}
+        for name, value in re.findall(r"^(\w+) = (\S+)$", (folder / "command.log").read_text(), re.MULTILINE):
+            printed.setdefault(name, value)
 
         # Model from 20 us on, transistors from 0, each from the tone's start
         model_time, model_vout, _ = read_columns(folder / "model_vout.txt")
