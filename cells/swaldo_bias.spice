@@ -18,10 +18,10 @@ xr1 degen deg1 vss sky130_fd_pr__res_high_po w=0.35 l=33
 xr2 deg1 deg2 vss sky130_fd_pr__res_high_po w=0.35 l=33
 xr3 deg2 vss vss sky130_fd_pr__res_high_po w=0.35 l=33
 
-* OTA tail reference, two and a half units
-xo1 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 of 37 uA at tt, which sets the first slew of a step from 0.1 mA
+* OTA tail reference, three units
+xo1 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I0 of 44 uA at tt, for 26 dB at 100 kHz and 50 uA at ss_hot
 xo2 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xo3 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit
+xo3 ib_ota pbias vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Boost into the OTA tail, seven times Mb's current
 xbn1 boost boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of two units, the OTA tail's own size
@@ -41,7 +41,7 @@ xbt12 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=
 xbt13 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbt14 ota_tail boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Boost to the DAC reference, Mbd's current over 17.4
+* Boost to the DAC reference, Mbd's current over 19.0
 * The share sets how the trim step follows gm1 as the tail grows. It is set by the trim bench's
 * 5 mA case, which errs low at ss_cold and high at ff_hot by about equal amounts.
 xdn1 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -49,7 +49,7 @@ xdn2 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16
 xdn3 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn4 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdn5 boost_dac boost_dac vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdno dac_boost_mirror boost_dac vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=2 ad=0.33 as=0.33 pd=2.88 ps=2.88
+xdno dac_boost_mirror boost_dac vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=2 ad=0.3 as=0.3 pd=2.68 ps=2.68
 xdpd dac_boost_mirror dac_boost_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdpo ib_dac dac_boost_mirror vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -61,25 +61,25 @@ xvn2 vg vref vtail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xvm1 vdm vdm vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 1.62 V
 xvm2 vg vdm vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for 1.62 V
 xvt vtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xvp1 rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units carry 1.27 uA at tt
+xvp1 rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ three units carry 1.31 uA at tt
 xvp2 rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvp3 rv vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvd1 ib_dac vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 0.85 uA, which keeps the step at I0 under 0.5 mV
+xvd1 ib_dac vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 0.87 uA, for a step of 0.33 to 0.35 mV at I0 and a range of 10.5 mV each way
 xvd2 ib_dac vg vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvc vg rv sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF Miller; 0.5 pF slewed too slowly to start within 2 us
 xvoff vg en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage
-xrd1 rv rd1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ twelve in series, 0.94 MOhm; same type as the bias resistor
-xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd10 rd9 rd10 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd11 rd10 rd11 vss sky130_fd_pr__res_high_po w=0.35 l=80
-xrd12 rd11 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrd1 rv rd1 vss sky130_fd_pr__res_high_po w=0.35 l=76 $ twelve in series, 0.92 MOhm; same type as the bias resistor
+xrd2 rd1 rd2 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd3 rd2 rd3 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd4 rd3 rd4 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd5 rd4 rd5 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd6 rd5 rd6 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd7 rd6 rd7 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd8 rd7 rd8 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd9 rd8 rd9 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd10 rd9 rd10 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd11 rd10 rd11 vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrd12 rd11 vss vss sky130_fd_pr__res_high_po w=0.35 l=76
 
 * Enable
 xeni enb en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage

@@ -3,8 +3,8 @@
 .subckt swaldo_ota vin vss ib inp inn out diode tail
 
 * Tail mirror, 1:24 from the bias
-xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.56 uA reference unit at tt
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=7.0 as=7.5 pd=31 ps=33.5 $ 24 units, I0 of 37 uA at tt; the boost joins at tail
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.87 uA reference unit at tt
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=24 ad=7.0 as=7.5 pd=31 ps=33.5 $ 24 units, I0 of 44 uA at tt; the boost joins at tail
 
 * Input pair, fb on the diode side
 xm1 diode inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9 $ weak inversion at I0; L 4 for gain, 320 um2 for offset, fb pole 42 MHz

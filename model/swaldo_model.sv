@@ -6,17 +6,17 @@
 // extracted. The bench passes each corner's own values.
 module swaldo_model #(
     // Error amplifier, with its output held at the gate for 50 uA and 5 mA
-    parameter real GM1        = 334.8e-6,  // S, at I0
-    parameter real GM1_HEAVY  = 1196e-6,   // S, at the tail for 5 mA
-    parameter real GO_LIGHT   = 3.562e-6,  // S
-    parameter real GO_HEAVY   = 10.96e-6,  // S
-    parameter real GSUP_LIGHT = 3.558e-6,  // S, output current per volt of vin
-    parameter real GSUP_HEAVY = 11.18e-6,  // S
-    parameter real I0         = 37.33e-6,  // A, tail with the boost off
-    parameter real BOOST      = 0.05360,   // tail current per ampere of pass current
-    parameter real VOS        = 0.2235e-3, // V, at mid-scale and 5 mA
-    parameter real TRIM_STEP  = 0.3572e-3, // V for one code, calibrating
-    parameter real TRIM_STEP_HEAVY = 0.3547e-3, // V for one code at 5 mA
+    parameter real GM1        = 376.7e-6,  // S, at I0
+    parameter real GM1_HEAVY  = 1207e-6,   // S, at the tail for 5 mA
+    parameter real GO_LIGHT   = 4.051e-6,  // S
+    parameter real GO_HEAVY   = 11.11e-6,  // S
+    parameter real GSUP_LIGHT = 4.046e-6,  // S, output current per volt of vin
+    parameter real GSUP_HEAVY = 11.35e-6,  // S
+    parameter real I0         = 43.73e-6,  // A, tail with the boost off
+    parameter real BOOST      = 0.05353,   // tail current per ampere of pass current
+    parameter real VOS        = 0.2589e-3, // V, at mid-scale and 5 mA
+    parameter real TRIM_STEP  = 0.3336e-3, // V for one code, calibrating
+    parameter real TRIM_STEP_HEAVY = 0.3316e-3, // V for one code at 5 mA
 
     // Pass device at 50 uA and 5 mA
     parameter real I_LIGHT    = 50e-6,     // A
