@@ -39,7 +39,7 @@ veq eq 0 0
 veqn eq_n 0 {vdd}
 vstrobe strobe 0 0
 xsw vin 0 cal cal_n eq eq_n cal_out cal_diode vin 0 vrs cal_inp swaldo_calsw
-xsa vin 0 strobe cal_out cal_diode cmp swaldo_strongarm
+xsa vin 0 strobe cal_out cal_diode cmp done swaldo_strongarm
 cwout cal_out 0 20f
 cwdiode cal_diode 0 20f
 cwinp cal_inp 0 10f
