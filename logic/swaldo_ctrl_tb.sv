@@ -7,7 +7,7 @@ module swaldo_ctrl_tb;
     // Noise count: comparator noise at the amplifier input, and the seeds
     // of the noise and of the offsets. The noise is the worst corner's decision
     // noise from the ota bench's .noise run, 63.4 uV at ss_hot against a step
-    // of 0.334 mV there (signoff sim of the ota bench at commit 67b89ed).
+    // of 0.334 mV there (ota bench in the CI run that the README names).
     parameter real NOISE_SIGMA = 63.4e-6;  // V rms
     parameter int  NOISE_SEED  = 20231;
     parameter int  OFFSET_SEED = 4049;
