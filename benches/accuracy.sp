@@ -35,8 +35,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(ready)
+* Step at most 50 ns. Between the clock edges a longer step changes no figure, and the clock edges
+* set the step while calibrating.
 echo "accuracy: calibration, then eight plateaus, 50 us"
-tran 5n 50u 0 20n
+tran 5n 50u 0 50n
 wrdata accuracy.txt v(vout) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(ready)
 
 * Name the last microsecond of each plateau and when to read the code

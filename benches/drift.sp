@@ -15,8 +15,12 @@ ren ens en 1k
 vcal cals 0 {vdd}
 rcal cals cal 1k
 vlow lows 0 0
-req lows eq 1k
 rstrobe lows strobe 1k
+
+* Equalise for 50 ns at the start of each trial, as a trial's high phase does, so that the core's code
+* latches take the trial code, then release the output to integrate. eq stays low for the operating points.
+veq eqs 0 dc 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+req eqs eq 1k
 vt5 t5s 0 0
 rt5 t5s t5 1k
 vt4 t4s 0 0
@@ -54,8 +58,10 @@ let index = 0
 let other = 0
 let out_v = 0
 let diode_v = 0
+let last = 0
 
 * Find the code at each end of the range as the controller does, by deciding on out against diode
+* 250 ns after the output is released
 foreach temperature -40 85
   option temp = $temperature
   alter vcal dc = $&supply
@@ -70,9 +76,11 @@ foreach temperature -40 85
       let level = level*supply
       alter vt$position dc = $&level
     end
-    op
-    let out_v = v(xcore.out)
-    let diode_v = v(xcore.diode)
+    tran 1n 301n
+    let last = length(v(xcore.out)) - 1
+    let out_v = v(xcore.out)[last]
+    let diode_v = v(xcore.diode)[last]
+    destroy all
     echo "drift: trial $&trial, out $&out_v V, diode $&diode_v V"
     if out_v le diode_v
       let code = trial

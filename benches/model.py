@@ -158,13 +158,15 @@ def main():
         print(f"param_{name.lower()} = {value:.6g}")
 
     # Run the model with the tone at each load
-    for load, label, record in ((HEAVY, "5 mA", "model_vout.txt"), (LIGHT, "50 uA", "model_vout_light.txt")):
+    # Rz Cc is about 6 ns at 5 mA and 200 ns at 50 uA, so the light load runs with a ten times longer step.
+    for load, label, record, step in ((HEAVY, "5 mA", "model_vout.txt", 0.05),
+                                      (LIGHT, "50 uA", "model_vout_light.txt", 0.5)):
         print(f"model: running the model in Icarus at {label}", flush=True)
         image = os.path.join(folder, record.replace(".txt", ".vvp"))
         subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", image,
                         "-Pswaldo_ripple_tb.VDD=" + repr(vdd), "-Pswaldo_ripple_tb.VREF=" + repr(vref),
                         "-Pswaldo_ripple_tb.ILOAD=" + repr(load), "-Pswaldo_ripple_tb.TONE=" + repr(TONE),
-                        f'-Pswaldo_ripple_tb.RECORD="{record}"',
+                        f'-Pswaldo_ripple_tb.RECORD="{record}"', "-Pswaldo_ripple_tb.STEP=" + repr(step),
                         os.path.join(ROOT, "model", "swaldo_model.sv"), os.path.join(ROOT, "model", "ripple_tb.sv"),
                         os.path.join(ROOT, "logic", "swaldo_ctrl.sv")], cwd=folder, check=True)
         result = subprocess.run(["vvp", "-n", image], cwd=folder, capture_output=True, text=True)

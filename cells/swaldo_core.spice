@@ -21,15 +21,23 @@ xieq eq_go vss vss vin vin eq_n sky130_fd_sc_hd__inv_1
 
 * Hold the trim code outside the equalisation
 * The controller sets the next trial bit, and the decided bit from cmp, on the same clock edge that strobes
-* the comparator. Transparent latches pass the code only while eq is applied, or once calibrated, so the
-* DAC's switches never move while the latch decides or while the output integrates.
+* the comparator. A pass gate on each bit lets the code through only while eq is applied, or once
+* calibrated, so the DAC's switches never move while the latch decides or while the output integrates.
+* Each bit is held on its buffers' gates for at most one low phase and one decision, about 250 ns.
 xopen eq_go cal_h vss vss vin vin code_open sky130_fd_sc_hd__or2b_1
-xlt5 t5 code_open vss vss vin vin l5 sky130_fd_sc_hd__dlxtp_1
-xlt4 t4 code_open vss vss vin vin l4 sky130_fd_sc_hd__dlxtp_1
-xlt3 t3 code_open vss vss vin vin l3 sky130_fd_sc_hd__dlxtp_1
-xlt2 t2 code_open vss vss vin vin l2 sky130_fd_sc_hd__dlxtp_1
-xlt1 t1 code_open vss vss vin vin l1 sky130_fd_sc_hd__dlxtp_1
-xlt0 t0 code_open vss vss vin vin l0 sky130_fd_sc_hd__dlxtp_1
+xhold code_open vss vss vin vin code_hold sky130_fd_sc_hd__inv_1
+xpn5 l5 code_open t5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, passes a logic level
+xpp5 l5 code_hold t5 vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regular Vt, since its gate swings the full rail
+xpn4 l4 code_open t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp4 l4 code_hold t4 vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpn3 l3 code_open t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp3 l3 code_hold t3 vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpn2 l2 code_open t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp2 l2 code_hold t2 vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpn1 l1 code_open t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp1 l1 code_hold t1 vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpn0 l0 code_open t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp0 l0 code_hold t0 vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 xbt5 l5 vss vss vin vin d5 sky130_fd_sc_hd__buf_1
 xit5 l5 vss vss vin vin n5 sky130_fd_sc_hd__inv_1

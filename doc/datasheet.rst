@@ -108,7 +108,7 @@ In silicon a part whose offset sits close to a decision threshold can find codes
 Error amplifier current
 -----------------------
 
-The error amplifier's tail current follows the load. Two replicas of the pass device, Mb and Mbd, are each the size of one of its 120 fingers of 12/0.6 um. They share its gate and source and have their drains held at ``vout`` by cascodes, so each carries I(Mp)/120. Seven times Mb's current joins the tail's fixed part I0, and Mbd's current divided by 17.4 joins the trim DAC's reference, so that the trim step follows gm1 as the tail grows. While calibrating, the pass device is held off, so both replicas carry nothing and the code is found at I0.
+The error amplifier's tail current follows the load. Two replicas of the pass device, Mb and Mbd, are each the size of one of its 120 fingers of 12/0.6 um. They share its gate and source and have their drains held at ``vout`` by cascodes, so each carries I(Mp)/120. Seven times Mb's current joins the tail's fixed part I0, and Mbd's current divided by 19.0 joins the trim DAC's reference, so that the trim step follows gm1 as the tail grows. While calibrating, the pass device is held off, so both replicas carry nothing and the code is found at I0.
 
 .. list-table::
    :header-rows: 1

@@ -165,10 +165,10 @@ The equaliser raced the comparator
    The comparator is strobed on the same clock edge that starts the next equalisation. With ``eq`` buffered like the other controls, the equaliser's PMOS turned on 0.14 to 0.25 ns after the strobe at ss_cold, while the latch's done flag rose 0.9 to 1.07 ns after it (startup deck with internal probes). One delay cell in the ``eq`` path was not enough: the hold-off, taken from the buffered strobe, rose after the delayed ``eq``, and ``eq`` pulsed 25 times for 12 strobes. The core now holds ``eq`` off while the strobe is high and done is low, with the hold-off taken from the controller's strobe ahead of its buffer and two delay cells on ``eq``. ``eq`` then closes 0.5 ns after done at ss_cold and 0.2 ns after it at ff_hot.
 
 The next trial bit moved the DAC while the latch decided
-   The controller sets the next trial bit on the strobe's edge, so the DAC's switches moved while the latch was deciding. The trim bench at ss_cold read trim_skew 0.83 mV, against 0.46 mV with two clocks a bit, and trim_comparator 1.12 mV. Latches in the core now pass the code to the DAC only while ``eq`` is applied, or once calibrated, and the same bench read 0.458 and 0.746 mV.
+   The controller sets the next trial bit on the strobe's edge, so the DAC's switches moved while the latch was deciding. The trim bench at ss_cold read trim_skew 0.83 mV, against 0.46 mV with two clocks a bit, and trim_comparator 1.12 mV. Kit latches in the core then passed the code to the DAC only while ``eq`` was applied, or once calibrated, and the same bench read 0.458 and 0.746 mV. Pass gates now do the same (see below).
 
 trim glitched at each fall
-   With ``trim`` a mux between the combinational next code and the code register, selected by the strobe, it showed the old code at each fall until the register had switched. The core's latches close 1 to 2 ns after the fall, so a bound of 3 ns on ``trim`` after the fall was added to the flow's constraints, and the flow could not meet it: hold slack -2.16 ns at the fast corner, because the mux's select is the gated clock, which the repair cannot delay. ``trim`` now comes from latches in the controller that are open while ``eq`` is high, which close before the register switches, and the flow meets setup and hold at both corners.
+   With ``trim`` a mux between the combinational next code and the code register, selected by the strobe, it showed the old code at each fall until the register had switched. The core's pass gates close 1 to 2 ns after the fall, so a bound of 3 ns on ``trim`` after the fall was added to the flow's constraints, and the flow could not meet it: hold slack -2.16 ns at the fast corner, because the mux's select is the gated clock, which the repair cannot delay. ``trim`` now comes from latches in the controller that are open while ``eq`` is high, which close before the register switches, and the flow meets setup and hold at both corners.
 
 A ramp of half the rate let two searches agree
    The startup bench's first ramp of the input skew moved it by 1.5 mV in each search. At ss_cold its searches found codes 36, 32 and 32, because the third search's first decision kept the MSB while the skew was still just above that threshold, and the ramp then clipped it at 32. The calibration stood after three searches. At 3 mV a search, about nine steps, no two searches can agree, and the case took four searches at ss_cold.
@@ -178,4 +178,30 @@ The controller's smoke deck and its bench read the next code
 
 The flow's setup slack read zero
    The clock gate's latch borrows about 1.1 ns of the low phase, and OpenSTA gives a latch end that borrows a slack of exactly 0 and charges the borrowed time to the latch's own paths, where it is still checked. The flow bench's worst setup slack now leaves out latch ends that borrow and prints the borrowed time beside it.
+
+Rejection at light load
+-----------------------
+
+The figures in this section come from ``signoff sim signoff/swaldo.toml BENCH --corner CORNER`` with the drawn blocks extracted, on the working tree while designing or on a scratch copy of it, except where a note names a crossing run. Failing versions are not committed, so those figures cannot be reproduced from this tree.
+
+Half the expected gain from a larger I0
+   The boost let I0 fall to 37 uA at tt, and the rejection at 100 kHz and 50 uA was 25.43 dB at ss_hot against the specification's 26 dB, which names no load. Three bias units in place of two and a half raised it to 26.37 dB, not the 1.6 dB that weak inversion would give, because the input pair leaves weak inversion at I0: gm1 rose 1.12 times for 1.2 times the current (374.1 to 418.9 uS, ota bench at ff_hot). The psrr bench now runs at 50 uA as well, and row psrr_100k_light holds its 100 kHz figure there.
+
+The trim step shrank and the late reference clipped
+   With the DAC reference resistor unchanged the larger I0 took the trim step down to 0.325 mV, and at ss_hot two searches of the late-reference case agreed on code 63, which read 2.02 to 2.04 mV against the 1.5 mV of row trim_late_reference. The DAC reference resistor now follows I0 (twelve units of 76 um in place of 80 um), which brings the step back to 0.33 to 0.35 mV.
+
+The trim weight at 5 mA sits near its limit
+   Block runs of operating points put the balanced error of the 5 mA trim case near ±1.4 mV at ss_cold and ff_hot for any share of Mbd's current, and the code's rounding adds about ±0.3 mV in the trim bench. Mbd's share at w = 1.15 um gave 1.80 mV at ff_hot, 1.06 um gave 1.46 and 1.40 mV at ss_cold and ff_hot, 1.07 um with the new resistor 1.36 and 1.54 mV, and 1.05 um 1.42 and 1.45 mV, the values now in the circuit. A fixed current taken from the share brought the 5 mA case within ±0.8 mV in block runs, but halved the trim weight at 1 and 2.5 mA (about -2.5 mV for a +5 mV skew), so it was dropped.
+
+A still larger I0 broke the accuracy at ff_hot
+   3.25 bias units (48 uA at tt) brought the model's rejection at 50 uA and ss_hot to 26.45 dB, but the accuracy bench at ff_hot then read 12.67 mV in sample 19 of 30, and mean plus three sigma 13.16 mV against the 12 mV of row accuracy_3sigma. The error amplifier's offset at the top of the gate range grows with I0 at ff_hot (ota bench offset_top_mv: 7.25 mV at 2.5 units, 8.38 at 3, 9.25 at 3.25). The ground current was then 100.87 uA at tt and 119.11 uA with the passives low. I0 stays at three units, and the model's row at 50 uA stays open at ss_hot, where the model reads 25.90 dB against the transistors' 26.37 dB. No I0 was found that meets that row, accuracy_3sigma at ff_hot and the ground current at tt together.
+
+The model disagreed by 4.75 dB at 50 uA and ff_hot
+   The model's error amplifier had its output conductance (94 uS there) referred to the gate at 5 mA, which put about 36 uA on the gate at 50 uA. The model read 23.92 dB against the transistors' 28.67 dB, with its output at 1.419 V. The conductance is now referred to the gate that the load calls for, and the model bench compares the two at 50 uA as well as at 5 mA (0.90 dB at ff_hot).
+
+Adding a device moves every later mismatch draw
+   A fourth device in the tail's reference changed the rz_tracking figure and the accuracy samples from one device list to the next, because each device's mismatch is drawn in order. Samples can be compared one by one only between netlists with the same devices.
+
+Kit latches made the controller's benches half as slow again
+   The first CI run with the faster search took 45 minutes. Six sky130_fd_sc_hd__dlxtp_1 latches, with the delay and gate cells around them, added 146 transistors to the core's 813 and 21% more Newton iterations, and the accuracy bench at tt took 111 s against 72 s before the change (ngspice's ``rusage`` in a scratch copy of the deck: 40,366 against 33,363 iterations, 4731 against 3947 equations). A pass gate on each bit, which holds the code on the gates of its buffers for at most about 250 ns, replaced the latches, and the drift bench, whose decisions had been operating points, now equalises each trial for 50 ns and decides 250 ns after the release, as the controller does, because an operating point cannot load a held code. The accuracy bench also steps at most 50 ns in place of 20 ns, which printed the same figures to every digit at tt and ff_hot.
 

@@ -252,7 +252,7 @@ The boost was reviewed before design work, from the plan and the released design
    * - B1
      - Every corner at 5 mA after a +5 mV trim: as the tail grows the input pair leaves weak inversion, so gm1 grows 3 to 4 times while the tail grows 6 to 9 times. A DAC unit that followed the tail would leave about 6 mV at the output.
      - Blocks the 5 mA trim case
-     - The DAC reference takes Mbd's current divided by 17.4, a share set from the trim bench's 5 mA case at the four corners. No single share fits every corner, because I0 grows with temperature while the boost does not (design notes), and ss_cold and ff_hot sit near the limit on either side.
+     - The DAC reference takes Mbd's current divided by 19.0 (17.4 before I0 rose with R13), a share set from the trim bench's 5 mA case at the four corners. No single share fits every corner, because I0 grows with temperature while the boost does not (design notes), and ss_cold and ff_hot sit near the limit on either side.
      - Trim bench, +5 mV calibration stepped to 0.3, 1 and 5 mA (row trim_skew_5ma, 1.42 mV at ss_cold and 1.39 mV at ff_hot of record)
    * - B2
      - fault-bias-quarter-ratio at ss_hot and 5 mA: with the boost supplying most of the tail, a quarter of I0 barely moves psrr_100k or the model's ripple, so both fault entries go uncaught.
@@ -290,10 +290,10 @@ The boosted regulator (every locked row met at four corners, three blocks drawn)
      - The controller decides one bit per clock (C4) and settles for two clocks after reset in place of four, so four searches take 12 us. The ota bench estimates the decision noise with ``.noise`` and prints the chance of a third and a fourth search.
      - Startup bench, a case with the input skew ramping 3 mV a search, which forces four searches (row startup, R12_STARTUP of record). Ota bench, decision noise and search chances at every corner (R12_NOISE of record). Controller bench, a flipped decision, the longest calibration and 2000 power-ups with a seeded decision noise sized from the ota bench (row logic_bench).
    * - R13
-     - R13_CASE
+     - ss_hot at 50 and 100 uA: the rejection at 100 kHz was 25.43 and 25.89 dB against the specification's 26 dB, which names no load. The boost let I0 fall from 60 to 37 uA, so the worst case moved from 5 mA to light load, where the tail is I0 alone.
      - Misses the specification at light load
-     - R13_FIX
-     - R13_TEST
+     - I0 is three bias units, 44 uA at tt, and the DAC reference resistor follows it to keep the trim step. A larger I0 broke accuracy_3sigma at ff_hot (design notes), so the margin is thin. The model's error amplifier now refers its output conductance to the gate of the present load, so that the model agrees with the transistors at 50 uA too.
+     - Psrr bench at 50 uA as well as 5 mA at every corner (row psrr_100k_light, R13_PSRR of record). Model bench at both loads (row model_agreement judges both; row model_psrr_100k_light, open at ss_hot, R13_MODEL of record). fault-bias-quarter-ratio-model now aims at row model_psrr_100k_light.
 
 Cases from the review of the faster search
 ------------------------------------------
@@ -310,5 +310,5 @@ Cases from the review of the faster search
    * - C4
      - One bit per clock at a 50% duty cycle: the compare falls on the rising edge that starts the next bit, so a decision registered there reaches the DAC as the next integration starts. The power-up table also had four clocks of settling where the controller had six, so four searches filled the 20 us exactly.
      - Breaks the faster search
-     - The decision reaches the DAC through ``trim`` during the high phase after the strobe, while the output is equalised again, and is registered at the fall. Two faults that the change brought were mended in the core and the controller (design notes): the equaliser is held off until the comparator's done flag rises, latches in the core pass the code to the DAC only while the output is equalised, and ``trim`` leaves the controller through latches that hold it through each fall.
+     - The decision reaches the DAC through ``trim`` during the high phase after the strobe, while the output is equalised again, and is registered at the fall. Two faults that the change brought were mended in the core and the controller (design notes): the equaliser is held off until the comparator's done flag rises, pass gates in the core let the code reach the DAC only while the output is equalised, and ``trim`` leaves the controller through latches that hold it through each fall.
      - Startup bench's ramping case at every corner (row startup); trim bench (rows trim_skew, trim_step and trim_late_reference); flow bench (rows flow_setup_slack and flow_hold_slack)

@@ -18,7 +18,7 @@ set supply = "$&supply"
 
 * Tone on the supply from the operating point on, at 5 mA
 alter @vsupply[sin] = [ $supply 0.02 100k ]
-tran 5n 40u
+tran 5n 40u 0 20n
 linearize v(vout) v(vin)
 wrdata transistor_vout.txt v(vout) v(vin)
 
@@ -26,7 +26,7 @@ wrdata transistor_vout.txt v(vout) v(vin)
 alterparam iload = 50u
 reset
 alter @vsupply[sin] = [ $supply 0.02 100k ]
-tran 5n 40u
+tran 5n 40u 0 20n
 linearize v(vout) v(vin)
 wrdata transistor_vout_light.txt v(vout) v(vin)
 .endc

@@ -13,6 +13,7 @@ module swaldo_ripple_tb;
     parameter real T_START = 30000.0; // ns
     parameter real T_END   = 60000.0; // ns
     parameter string RECORD = "model_vout.txt";
+    parameter real STEP    = 0.05;    // ns, the model's time step
 
     real  vin = 0.0;
     real  vref = 0.0;
@@ -26,6 +27,7 @@ module swaldo_ripple_tb;
 
     swaldo_model #(
 `include "model_params.svh"
+        , .STEP (STEP)
     ) regulator (
         .vin   (vin),
         .vref  (vref),
@@ -41,7 +43,7 @@ module swaldo_ripple_tb;
     always #250 clk = ~clk;
 
     // Supply with its tone
-    always #(0.05)
+    always #(STEP)
         vin = VDD + (($realtime >= T_TONE) ? TONE * $sin(2.0 * 3.14159265358979 * FREQ * ($realtime - T_TONE) * 1e-9) : 0.0);
 
     // Power up, then record vout
