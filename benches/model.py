@@ -99,8 +99,8 @@ def main():
     # Pass device, Miller network, divider and output capacitor
     print("model: simulating the pass device and Miller network", flush=True)
     passive = run_deck("pass.sp", folder, [
-        "gate_light", "gate_heavy", "beta", "g_div", "gm_light", "gm_heavy", "cgd_light", "cgd_heavy",
-        "cgs_light", "cgs_heavy", "c_out", "gds_light", "gds_heavy", "rz_light", "rz_heavy", "cc_heavy"])
+        "i_light", "i_heavy", "gate_light", "gate_heavy", "beta", "g_div", "gm_light", "gm_heavy", "cgd_light", "cgd_heavy",
+        "cgs_light", "cgs_heavy", "c_out", "gds_light", "gds_heavy", "rz_light", "rz_heavy", "cc_light", "cc_heavy"])
 
     # Error amplifier held at the two gate voltages
     print("model: simulating the error amplifier", flush=True)
@@ -112,22 +112,25 @@ def main():
         "gsup_light", "gsup_heavy"])
 
     # Write the model's parameters
-    # The tail grows by BOOST for each ampere through the pass device, from I0 with the pass device off
+    # The tail grows from I0 with the pass device off to its value at 50 uA, and by BOOST for each ampere above.
+    # The pass device carries each load with the divider's current, and its parameters are taken there.
     parameters = {
         "GM1": amplifier["gm1_calibrating"],
+        "GM1_LIGHT": amplifier["gm1_light"],
         "GM1_HEAVY": amplifier["gm1_heavy"],
         "GO_LIGHT": amplifier["go_light"],
         "GO_HEAVY": amplifier["go_heavy"],
         "GSUP_LIGHT": amplifier["gsup_light"],
         "GSUP_HEAVY": amplifier["gsup_heavy"],
         "I0": amplifier["tail_calibrating"],
-        "BOOST": (amplifier["tail_heavy"] - amplifier["tail_light"]) / (HEAVY - LIGHT),
+        "TAIL_LIGHT": amplifier["tail_light"],
+        "BOOST": (amplifier["tail_heavy"] - amplifier["tail_light"]) / (passive["i_heavy"] - passive["i_light"]),
         "VOS": -amplifier["mid_heavy"] / amplifier["gm1_heavy"],
         "TRIM_STEP": (amplifier["full_calibrating"] - amplifier["zero_calibrating"])
                      / (63 * amplifier["gm1_calibrating"]),
         "TRIM_STEP_HEAVY": (amplifier["full_heavy"] - amplifier["zero_heavy"]) / (63 * amplifier["gm1_heavy"]),
-        "I_LIGHT": LIGHT,
-        "I_HEAVY": HEAVY,
+        "I_LIGHT": passive["i_light"],
+        "I_HEAVY": passive["i_heavy"],
         "VSG_LIGHT": vdd - passive["gate_light"],
         "VSG_HEAVY": vdd - passive["gate_heavy"],
         "GM_LIGHT": passive["gm_light"],
@@ -138,7 +141,8 @@ def main():
         "CGS_HEAVY": passive["cgs_heavy"],
         "CGD_LIGHT": passive["cgd_light"],
         "CGD_HEAVY": passive["cgd_heavy"],
-        "CC": passive["cc_heavy"],
+        "CC_LIGHT": passive["cc_light"],
+        "CC_HEAVY": passive["cc_heavy"],
         "RZ_LIGHT": passive["rz_light"],
         "RZ_HEAVY": passive["rz_heavy"],
         "BETA": passive["beta"],
@@ -149,7 +153,7 @@ def main():
     for name, value in parameters.items():
         if not math.isfinite(value) or (value <= 0 and name not in ("VOS", "BOOST")):
             fail(f"parameter {name} = {value} is not usable")
-    if parameters["I0"] + parameters["BOOST"] * HEAVY <= 0:
+    if parameters["TAIL_LIGHT"] + parameters["BOOST"] * (passive["i_heavy"] - passive["i_light"]) <= 0:
         fail("the tail at 5 mA comes out negative")
     with open(os.path.join(folder, "model_params.svh"), "w") as out:
         out.write("// Written by benches/model.py from this run's block simulations\n")
@@ -158,7 +162,7 @@ def main():
         print(f"param_{name.lower()} = {value:.6g}")
 
     # Run the model with the tone at each load
-    # Rz Cc is about 6 ns at 5 mA and 200 ns at 50 uA, so the light load runs with a ten times longer step.
+    # Rz Cc is about 6 ns at 5 mA and 130 ns at 50 uA, so the light load runs with a ten times longer step.
     for load, label, record, step in ((HEAVY, "5 mA", "model_vout.txt", 0.05),
                                       (LIGHT, "50 uA", "model_vout_light.txt", 0.5)):
         print(f"model: running the model in Icarus at {label}", flush=True)

@@ -257,7 +257,7 @@ The boost was reviewed before design work, from the plan and the released design
    * - B2
      - fault-bias-quarter-ratio at ss_hot and 5 mA: with the boost supplying most of the tail, a quarter of I0 barely moves psrr_100k or the model's ripple, so both fault entries go uncaught.
      - Breaks the faults check
-     - A new fault ties Mb's gate to vin in the pass cell: psrr_100k falls from 34.5 to 23.8 dB at ss_hot and the model's own figure from 34.2 to 23.2 dB (``signoff sim`` of the psrr and model benches at ss_hot on a patched copy). The quarter-ratio fault now aims at row ota_trim_step, the trim step that the error amplifier's bench measures with its bias and DAC, because the step at calibration grows as gm1 falls with I0. Its model twin stays listed in ``signoff/pending``, because no model row sees a quarter of I0.
+     - A new fault ties Mb's gate to vin in the pass cell: psrr_100k falls from 34.5 to 23.8 dB at ss_hot and the model's own figure from 34.2 to 23.2 dB (``signoff sim`` of the psrr and model benches at ss_hot on a patched copy). The quarter-ratio fault now aims at row ota_trim_step, the trim step that the error amplifier's bench measures with its bias and DAC, because the step at calibration grows as gm1 falls with I0. Its model twin was listed in ``signoff/pending``, because no model row saw a quarter of I0, until the model's row at 50 uA of R13 below.
      - Faults check: fault-boost-off, fault-boost-off-model, fault-bias-quarter-ratio
    * - B3
      - ff_hot calibration with I0 cut to 30 to 40 uA: gm1 at calibration falls while the DAC's unit does not, so the trim step grows past 0.5 mV.
@@ -293,7 +293,7 @@ The boosted regulator (every locked row met at four corners, three blocks drawn)
      - ss_hot at 50 and 100 uA: the rejection at 100 kHz was 25.43 and 25.89 dB against the specification's 26 dB, which names no load. The boost let I0 fall from 60 to 37 uA, so the worst case moved from 5 mA to light load, where the tail is I0 alone.
      - Misses the specification at light load
      - I0 is three bias units, 44 uA at tt, and the DAC reference resistor follows it to keep the trim step. A larger I0 broke accuracy_3sigma at ff_hot (design notes), so the margin is thin. The model's error amplifier now refers its output conductance to the gate of the present load, so that the model agrees with the transistors at 50 uA too.
-     - Psrr bench at 50 uA as well as 5 mA at every corner (row psrr_100k_light, R13_PSRR of record). Model bench at both loads (row model_agreement judges both; row model_psrr_100k_light, open at ss_hot, R13_MODEL of record). fault-bias-quarter-ratio-model now aims at row model_psrr_100k_light.
+     - Psrr bench at 50 uA as well as 5 mA at every corner (row psrr_100k_light, R13_PSRR of record). Model bench at both loads (row model_agreement judges both; row model_psrr_100k_light, R13_MODEL of record, met at ss_hot once the model took its light-load parameters at the pass current of a 50 uA load, see the design notes). fault-bias-quarter-ratio-model now aims at row model_psrr_100k_light.
 
 Cases from the review of the faster search
 ------------------------------------------

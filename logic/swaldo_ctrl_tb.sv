@@ -35,9 +35,9 @@ module swaldo_ctrl_tb;
     localparam real RUN_LIMIT     = 6.0e6;    // ns, the whole run, with room for four searches in every case
     localparam real COUNT_HALF    = 2.0;      // ns, half a clock of the noise count
 
-    // The model's amplifier has a finite gain (GM1 over GO_LIGHT, about 94),
-    // which leaves vout 4.9 to 5.5 mV above (vref - offset)/BETA at 50 uA and
-    // 1.8 V, depending on the code. The bound takes that in with 2.5 mV to spare.
+    // The model's amplifier has a finite gain (GM1 over GO_LIGHT, about 98),
+    // which leaves vout 0.01 to 0.88 mV above (vref - offset)/BETA at 50 uA and
+    // 1.8 V, depending on the code. The bound takes that in with 7 mV to spare.
     localparam real VOUT_TOLERANCE = 8e-3;   // V
     localparam real VOUT_OFF       = 0.1;    // V, output held off in reset
 

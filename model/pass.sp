@@ -2,7 +2,7 @@
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
-* Pass device with its Miller network, vout held, at 50 uA
+* Pass device with its Miller network, vout held, at a 50 uA load
 vsupl vinl 0 {vdd}
 xpassl vinl gatel voutpl repl vinl bl 0 0 swaldo_pass
 xcompl 0 gatel voutcl repl xl bl swaldo_comp
@@ -12,7 +12,7 @@ voutl voutl 0 1.30
 vgatel gatel 0 1.0
 ixl voutl xl 0
 
-* The same at 5 mA
+* The same at a 5 mA load
 vsuph vinh 0 {vdd}
 xpassh vinh gateh voutph reph vinh bh 0 0 swaldo_pass
 xcomph 0 gateh voutch reph xh bh swaldo_comp
@@ -34,24 +34,30 @@ xcout voutc 0 swaldo_cout
 set num_threads=1
 let omega = 2*pi*100e3
 
-* Find the gate that carries each load, sweeping down from off
-dc vgatel 2.0 0.5 -1m
-meas dc gate_light find v(gatel) when i(vsensel)=50u
-set light = "$&gate_light"
-echo "gate_light = $light"
-dc vgateh 2.0 0.5 -1m
-meas dc gate_heavy find v(gateh) when i(vsenseh)=5m
-set heavy = "$&gate_heavy"
-echo "gate_heavy = $heavy"
-alter @vgatel[dc] = $light
-alter @vgateh[dc] = $heavy
-
 * Divider ratio and load
 op
 let beta = v(fbd)/1.30
 echo "beta = $&beta"
 let g_div = -i(vdiv)/1.30
 echo "g_div = $&g_div"
+
+* Find the gate that carries each load with the divider's current, sweeping down from off
+let i_light = 50u + 1.30*g_div
+let i_heavy = 5m + 1.30*g_div
+echo "i_light = $&i_light"
+echo "i_heavy = $&i_heavy"
+set ilight = "$&i_light"
+set iheavy = "$&i_heavy"
+dc vgatel 2.0 0.5 -1m
+meas dc gate_light find v(gatel) when i(vsensel)=$ilight
+set light = "$&gate_light"
+echo "gate_light = $light"
+dc vgateh 2.0 0.5 -1m
+meas dc gate_heavy find v(gateh) when i(vsenseh)=$iheavy
+set heavy = "$&gate_heavy"
+echo "gate_heavy = $heavy"
+alter @vgatel[dc] = $light
+alter @vgateh[dc] = $heavy
 
 * Drive the gate
 alter @vgatel[acmag] = 1

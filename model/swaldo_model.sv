@@ -6,56 +6,59 @@
 // extracted. The bench passes each corner's own values.
 module swaldo_model #(
     // Error amplifier, with its output held at the gate for 50 uA and 5 mA
-    parameter real GM1        = 376.7e-6,  // S, at I0
-    parameter real GM1_HEAVY  = 1207e-6,   // S, at the tail for 5 mA
-    parameter real GO_LIGHT   = 4.051e-6,  // S
-    parameter real GO_HEAVY   = 11.11e-6,  // S
-    parameter real GSUP_LIGHT = 4.046e-6,  // S, output current per volt of vin
-    parameter real GSUP_HEAVY = 11.35e-6,  // S
-    parameter real I0         = 43.73e-6,  // A, tail with the boost off
-    parameter real BOOST      = 0.05353,   // tail current per ampere of pass current
-    parameter real VOS        = 0.2589e-3, // V, at mid-scale and 5 mA
-    parameter real TRIM_STEP  = 0.3336e-3, // V for one code, calibrating
-    parameter real TRIM_STEP_HEAVY = 0.3316e-3, // V for one code at 5 mA
+    parameter real GM1        = 377.3e-6,   // S, at I0
+    parameter real GM1_LIGHT  = 405.9e-6,   // S, at the tail for 50 uA
+    parameter real GM1_HEAVY  = 1209e-6,    // S, at the tail for 5 mA
+    parameter real GO_LIGHT   = 3.841e-6,   // S
+    parameter real GO_HEAVY   = 11.15e-6,   // S
+    parameter real GSUP_LIGHT = 3.843e-6,   // S, output current per volt of vin
+    parameter real GSUP_HEAVY = 11.39e-6,   // S
+    parameter real I0         = 43.73e-6,   // A, tail with the boost off
+    parameter real TAIL_LIGHT = 48.36e-6,   // A, tail at 50 uA
+    parameter real BOOST      = 0.05349,    // tail current per ampere of pass current above 50 uA
+    parameter real VOS        = 0.2577e-3,  // V, at mid-scale and 5 mA
+    parameter real TRIM_STEP  = 0.3336e-3,  // V for one code, calibrating
+    parameter real TRIM_STEP_HEAVY = 0.3322e-3, // V for one code at 5 mA
 
-    // Pass device at 50 uA and 5 mA
-    parameter real I_LIGHT    = 50e-6,     // A
-    parameter real I_HEAVY    = 5e-3,      // A
-    parameter real VSG_LIGHT  = 0.3410,    // V
-    parameter real VSG_HEAVY  = 0.7101,    // V
-    parameter real GM_LIGHT   = 0.9203e-3, // S
-    parameter real GM_HEAVY   = 34.93e-3,  // S
-    parameter real GDS_LIGHT  = 42.46e-6,  // S
-    parameter real GDS_HEAVY  = 1.646e-3,  // S
-    parameter real CGS_LIGHT  = 2.218e-12, // F, gate to vin
-    parameter real CGS_HEAVY  = 3.846e-12, // F
-    parameter real CGD_LIGHT  = 0.1413e-12,// F, gate to vout
-    parameter real CGD_HEAVY  = 1.235e-12, // F
+    // Pass device at the loads of 50 uA and 5 mA, with the divider's current
+    parameter real I_LIGHT    = 80.01e-6,   // A, I(Mp) at a 50 uA load
+    parameter real I_HEAVY    = 5.030e-3,   // A, I(Mp) at a 5 mA load
+    parameter real VSG_LIGHT  = 0.3672,     // V
+    parameter real VSG_HEAVY  = 0.7110,     // V
+    parameter real GM_LIGHT   = 1.404e-3,   // S
+    parameter real GM_HEAVY   = 35.06e-3,   // S
+    parameter real GDS_LIGHT  = 64.74e-6,   // S
+    parameter real GDS_HEAVY  = 1.656e-3,   // S
+    parameter real CGS_LIGHT  = 2.241e-12,  // F, gate to vin
+    parameter real CGS_HEAVY  = 3.850e-12,  // F
+    parameter real CGD_LIGHT  = 0.1722e-12, // F, gate to vout
+    parameter real CGD_HEAVY  = 1.237e-12,  // F
 
     // Miller network
-    parameter real CC         = 21.5e-12,  // F
-    parameter real RZ_LIGHT   = 9384.0,    // Ohm, with I(Mp) = 50 uA
-    parameter real RZ_HEAVY   = 266.1,     // Ohm, with I(Mp) = 5 mA
+    parameter real CC_LIGHT   = 21.29e-12,  // F, with a 50 uA load
+    parameter real CC_HEAVY   = 21.57e-12,  // F, with a 5 mA load
+    parameter real RZ_LIGHT   = 6208.0,     // Ohm, with a 50 uA load
+    parameter real RZ_HEAVY   = 265.0,      // Ohm, with a 5 mA load
 
     // Divider and output
     parameter real BETA       = 0.9231,
-    parameter real G_DIV      = 23.08e-6,  // S
-    parameter real COUT       = 200.5e-12, // F
+    parameter real G_DIV      = 23.08e-6,   // S
+    parameter real COUT       = 200.5e-12,  // F
 
     // Supply and output of the block runs
-    parameter real VIN_RUN    = 1.8,       // V
-    parameter real VOUT_RUN   = 1.30,      // V
+    parameter real VIN_RUN    = 1.8,        // V
+    parameter real VOUT_RUN   = 1.30,       // V
 
     // Power-up
-    parameter real T_BIAS     = 1400.0,    // ns, row bias_startup
-    parameter real R_S2       = 2e3,       // Ohm, S2 holding the gate at vin
+    parameter real T_BIAS     = 1400.0,     // ns, row bias_startup
+    parameter real R_S2       = 2e3,        // Ohm, S2 holding the gate at vin
 
     // Comparator noise at the amplifier input, drawn for each decision
-    parameter real NOISE      = 0.0,       // V rms
+    parameter real NOISE      = 0.0,        // V rms
     parameter int  SEED       = 1,
 
     // Time step, well under Rz Cc at 5 mA
-    parameter real STEP       = 0.05       // ns
+    parameter real STEP       = 0.05        // ns
 ) (
     input  real        vin,
     input  real        vref,
@@ -90,7 +93,8 @@ module swaldo_model #(
     real gm_exponent;
     real gds_exponent;
     real rz_exponent;
-    real gm1_exponent;
+    real gm1_exponent_low;
+    real gm1_exponent_high;
     real dac_boost;
 
     initial begin
@@ -99,9 +103,12 @@ module swaldo_model #(
         gds_exponent = $ln(GDS_HEAVY / GDS_LIGHT) / $ln(I_HEAVY / I_LIGHT);
         rz_exponent  = $ln(RZ_LIGHT / RZ_HEAVY) / $ln(I_HEAVY / I_LIGHT);
 
-        // gm1 follows the tail as a power law, and the DAC unit as a line in the pass current
-        gm1_exponent = (BOOST * I_HEAVY > 0.05 * I0)
-                     ? $ln(GM1_HEAVY / GM1) / $ln(1.0 + BOOST * I_HEAVY / I0) : 1.0;
+        // gm1 follows the tail as a power law on each side of 50 uA, and the DAC unit as a line
+        // in the pass current. A tail that barely moves takes gm1 in proportion.
+        gm1_exponent_low  = (TAIL_LIGHT > 1.02 * I0)
+                          ? $ln(GM1_LIGHT / GM1) / $ln(TAIL_LIGHT / I0) : 1.0;
+        gm1_exponent_high = (tail(I_HEAVY) > 1.05 * TAIL_LIGHT)
+                          ? $ln(GM1_HEAVY / GM1_LIGHT) / $ln(tail(I_HEAVY) / TAIL_LIGHT) : 1.0;
         dac_boost    = (TRIM_STEP_HEAVY * GM1_HEAVY / (TRIM_STEP * GM1) - 1.0) / I_HEAVY;
 
         // Keep the square-to-exponential law defined
@@ -125,11 +132,15 @@ module swaldo_model #(
 
     // Error amplifier's tail, gm1 and trim step at a pass current
     function automatic real tail(input real ipass);
-        return I0 + BOOST * ipass;
+        if (ipass < I_LIGHT)
+            return I0 + (TAIL_LIGHT - I0) * ipass / I_LIGHT;
+        return TAIL_LIGHT + BOOST * (ipass - I_LIGHT);
     endfunction
 
     function automatic real gm1(input real ipass);
-        return GM1 * (tail(ipass) / I0) ** gm1_exponent;
+        if (tail(ipass) < TAIL_LIGHT)
+            return GM1_LIGHT * (tail(ipass) / TAIL_LIGHT) ** gm1_exponent_low;
+        return GM1_LIGHT * (tail(ipass) / TAIL_LIGHT) ** gm1_exponent_high;
     endfunction
 
     function automatic real step_at(input real ipass);
@@ -171,7 +182,7 @@ module swaldo_model #(
     // Step the continuous parts
     always #(STEP) begin : step
         real dt, dvin, load, weight, demand, held, vsg_held;
-        real cgs, cgd, go, gsup, rz;
+        real cgs, cgd, cc, go, gsup, rz;
         real isat, gds, ipass, itail, iota, iz, igate, iout, iload_now;
         real qgate, qout, det, dvgate, dvout;
 
@@ -203,6 +214,7 @@ module swaldo_model #(
         if (weight > 1.0) weight = 1.0;
         cgs  = CGS_LIGHT + weight * (CGS_HEAVY - CGS_LIGHT);
         cgd  = CGD_LIGHT + weight * (CGD_HEAVY - CGD_LIGHT);
+        cc   = CC_LIGHT + weight * (CC_HEAVY - CC_LIGHT);
         go   = GO_LIGHT + weight * (GO_HEAVY - GO_LIGHT);
         gsup = GSUP_LIGHT + weight * (GSUP_HEAVY - GSUP_LIGHT);
 
@@ -243,7 +255,7 @@ module swaldo_model #(
 
         vgate = vgate + dvgate;
         vout  = vout + dvout;
-        vcc   = vcc + iz * dt / CC;
+        vcc   = vcc + iz * dt / cc;
 
         if (vout < 0.0) vout = 0.0;
         if (vgate < 0.0) vgate = 0.0;
