@@ -186,7 +186,7 @@ def draw_powerup(head, reuse):
     code_axis.set_xlim(0, time[-1] * 1e6)
     for axis in (voltage_axis, code_axis):
         axis.grid(True, alpha=0.3)
-    finish(plt, figure, "doc/powerup.png", head, "startup", ["tt"], ", first of the bench's three cases (en at 50 uA)")
+    finish(plt, figure, "doc/powerup.png", head, "startup", ["tt"], ", first of the bench's four cases (en at 50 uA)")
 
 
 def draw_loadstep(head, reuse):
