@@ -200,7 +200,7 @@ The model disagreed by 4.75 dB at 50 uA and ff_hot
    The model's error amplifier had its output conductance (94 uS there) referred to the gate at 5 mA, which put about 36 uA on the gate at 50 uA. The model read 23.92 dB against the transistors' 28.67 dB, with its output at 1.419 V. The conductance is now referred to the gate that the load calls for, and the model bench compares the two at 50 uA as well as at 5 mA (0.90 dB at ff_hot).
 
 The model read 0.47 dB under the transistors at 50 uA
-   At ss_hot the model's rejection at 100 kHz and 50 uA was 25.90 dB against the transistors' 26.37 dB. A linearised copy of the model's equations put the light-load rejection almost wholly on gm1 over Cc, and three of the model's parameters were taken away from the circuit's operating point. The block runs held the pass device at 50 uA and 5 mA of its own current, while a 50 uA load draws about 76 to 80 uA through it with the divider's current. gm1 followed one power law from I0 to the tail at 5 mA, which gave 348 uS at 50 uA where the block run reads 355 uS, because the input pair is nearer weak inversion close to I0. Cc was taken at 5 mA, 24.0 pF, against 23.6 pF at 50 uA, since the MOS resistor's capacitance moves with its bias. The block runs now hold the pass device at each load with the divider's current, the tail and gm1 follow a law on each side of their values at 50 uA, and Cc follows the load as Cgs does. The model then read 26.30 dB at ss_hot against the transistors' 26.37 dB, and the ripple error at 50 uA over the four corners fell to 0.04 to 0.25 dB, from 0.38 to 0.90 dB in the CI run of commit fd853ab. The error at 5 mA, 0.33 to 0.72 dB, did not move.
+   At ss_hot the model's rejection at 100 kHz and 50 uA was 25.90 dB against the transistors' 26.37 dB. A linearised copy of the model's equations put the light-load rejection almost wholly on gm1 over Cc, and three of the model's parameters were taken away from the circuit's operating point. The block runs held the pass device at 50 uA and 5 mA of its own current, while a 50 uA load draws 76 to 84 uA through it with the divider's current. gm1 followed one power law from I0 to the tail at 5 mA, which gave 348 uS at 50 uA where the block run reads 355 uS, because the input pair is nearer weak inversion close to I0. Cc was taken at 5 mA, 24.0 pF, against 23.6 pF at 50 uA, since the MOS resistor's capacitance moves with its bias. The block runs now hold the pass device at each load with the divider's current, the tail and gm1 follow a law on each side of their values at 50 uA, and Cc follows the load as Cgs does. The model then read 26.30 dB at ss_hot against the transistors' 26.37 dB, and the ripple error at 50 uA over the four corners fell to 0.04 to 0.25 dB, from 0.38 to 0.90 dB in the CI run of commit fd853ab. The error at 5 mA, 0.33 to 0.72 dB, did not move.
 
 Adding a device moves every later mismatch draw
    A fourth device in the tail's reference changed the rz_tracking figure and the accuracy samples from one device list to the next, because each device's mismatch is drawn in order. Samples can be compared one by one only between netlists with the same devices.

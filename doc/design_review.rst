@@ -208,7 +208,7 @@ The first cut was reviewed once it met every transistor row at three corners. It
 Cases from the review of the released regulator
 -----------------------------------------------
 
-The released regulator (every row met at four corners, three blocks drawn) was reviewed again, with two decks run at tt. Figures marked *of record* come from the CI run of commit 2577293 that the README names, and the others name their own run.
+The released regulator (every row met at four corners, three blocks drawn) was reviewed again, with two decks run at tt. Figures marked *of record* come from the CI run of commit 2577293, which the README named for that release, and the others name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +273,7 @@ The boost was reviewed before design work, from the plan and the released design
 Cases from the review of the boosted regulator
 ----------------------------------------------
 
-The boosted regulator (every locked row met at four corners, three blocks drawn) was reviewed again with single benches on a scratch copy, a ``.noise`` deck of the calibration's decision among them, and the faster search of the next section was reviewed before design work. Figures marked *of record* come from the CI run that the README names, and the others name their own run.
+The boosted regulator (every locked row met at four corners, three blocks drawn) was reviewed again with single benches on a scratch copy, a ``.noise`` deck of the calibration's decision among them, and the faster search of the next section was reviewed before design work. Figures marked *of record* come from the CI run of commit 0bf1ba4 that the README names, and the others name their own run.
 
 .. list-table::
    :header-rows: 1
@@ -288,12 +288,12 @@ The boosted regulator (every locked row met at four corners, three blocks drawn)
      - A part whose offset sits near a decision threshold, any corner. The error amplifier's noise at the decision makes two searches differ, and with a search of 6 us a third search took the power-up at ss_cold from 17.9 us to about 24 us, against 20 us. ngspice's transient has no device noise, so no bench saw it.
      - Blocks row startup in silicon for about one part in seven
      - The controller decides one bit per clock (C4) and settles for two clocks after reset in place of four, so four searches take 12 us. The ota bench estimates the decision noise with ``.noise`` and prints the chance of a third and a fourth search.
-     - Startup bench, a case with the input skew ramping 3 mV a search, which forces four searches (row startup, R12_STARTUP of record). Ota bench, decision noise and search chances at every corner (R12_NOISE of record). Controller bench, a flipped decision, the longest calibration and 2000 power-ups with a seeded decision noise sized from the ota bench (row logic_bench).
+     - Startup bench, a case with the input skew ramping 3 mV a search, which forces four searches (row startup, 17.05 us at ss_cold of record). Ota bench, decision noise and search chances at every corner (46 to 63 uV rms, and a third search for 15 to 21% of power-ups, of record). Controller bench, a flipped decision, the longest calibration and 2000 power-ups with a seeded decision noise sized from the ota bench (row logic_bench).
    * - R13
      - ss_hot at 50 and 100 uA: the rejection at 100 kHz was 25.43 and 25.89 dB against the specification's 26 dB, which names no load. The boost let I0 fall from 60 to 37 uA, so the worst case moved from 5 mA to light load, where the tail is I0 alone.
      - Misses the specification at light load
      - I0 is three bias units, 44 uA at tt, and the DAC reference resistor follows it to keep the trim step. A larger I0 broke accuracy_3sigma at ff_hot (design notes), so the margin is thin. The model's error amplifier now refers its output conductance to the gate of the present load, so that the model agrees with the transistors at 50 uA too.
-     - Psrr bench at 50 uA as well as 5 mA at every corner (row psrr_100k_light, R13_PSRR of record). Model bench at both loads (row model_agreement judges both; row model_psrr_100k_light, R13_MODEL of record, met at ss_hot once the model took its light-load parameters at the pass current of a 50 uA load, see the design notes). fault-bias-quarter-ratio-model now aims at row model_psrr_100k_light.
+     - Psrr bench at 50 uA as well as 5 mA at every corner (row psrr_100k_light, 26.37 dB at ss_hot of record). Model bench at both loads (row model_agreement judges both; row model_psrr_100k_light, 26.30 dB at ss_hot of record, met once the model took its light-load parameters at the pass current of a 50 uA load, see the design notes). fault-bias-quarter-ratio-model now aims at row model_psrr_100k_light.
 
 Cases from the review of the faster search
 ------------------------------------------

@@ -61,37 +61,41 @@ These targets run outside CI:
 
 ## Results
 
-The figures below come from the CI run of commit 2577293 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/swaldo.toml` ended in SIGNOFF OPEN. "Worst" is over tt, ss_cold, ss_hot and ff_hot, and over the mismatch samples where the row has them. The error amplifier, the Miller network and the trim DAC are simulated from their extracted layouts (capacitance only), and every other block from its schematic with estimated wire loads. The aims are the design review's margins for this release, which are not locked. [doc/datasheet.rst](doc/datasheet.rst) lists every row, the project's own included, with its tag and run.
+The figures below come from the CI run of commit 0bf1ba4 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/swaldo.toml` ended in SIGNOFF OPEN. "Worst" is over the four corners and the mismatch samples where a row has them, and the aims are the design review's, not locked limits.
 
 | Row | Limit | Aim | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function_tt, output error after calibration | at most 12 mV | | 1.79 mV | tt | met |
-| function, output error after calibration | at most 12 mV | | 8.49 mV | ff_hot, 50 uA | met |
-| startup, calibrated and within 1% after enable | at most 20 us | | 17.9 us | ss_cold | met |
-| phase_margin, 50 uA to 5 mA | at least 45 deg | | 59.4 deg | ff_hot | met |
-| phase_margin_mismatch, 10 samples at ss_cold, ss_hot and ff_hot (project row) | at least 45 deg | at least 55 deg | 58.7 deg | ff_hot | met, aim met |
-| psrr_dc at 5 mA | at least 50 dB | at least 52 dB | 54.5 dB | ss_hot | met, aim met |
+| function_tt, output error after calibration | at most 12 mV | | 1.87 mV | tt | met |
+| function, output error after calibration | at most 12 mV | | 9.75 mV | ff_hot, 50 uA | met |
+| startup, calibrated and within 1% after enable, four searches included | at most 20 us | at most 19 us at ss_cold | 17.05 us | ss_cold, four searches | met, aim met |
+| phase_margin, 50 uA to 5 mA | at least 45 deg | | 59.1 deg | ff_hot | met |
+| phase_margin_mismatch, 10 samples at ss_cold, ss_hot and ff_hot (project row) | at least 45 deg | at least 55 deg | 53.3 deg | ss_cold, sample 4 | met, aim missed |
+| psrr_dc at 5 mA | at least 50 dB | at least 52 dB | 54.8 dB | ss_hot | met, aim met |
 | psrr_100k at 5 mA | at least 26 dB | at least 30 dB | 34.5 dB | ss_hot | met, aim met |
-| psrr_1m at 5 mA (stretch) | at least 20 dB | printed, near 14 dB | 14.5 dB | ss_hot | not met |
-| accuracy, full line and load range, 10 samples | at most 12 mV | | 9.76 mV | ff_hot | met |
-| accuracy_3sigma, mean plus three sigma of 30 samples at ff_hot (project row) | at most 12 mV | at most 10 mV | 10.4 mV | ff_hot | met, aim missed |
-| undershoot, 0.1 to 5 mA in 200 ns | at most 200 mV | at most 150 mV | 143 mV | ss_hot | met, aim met |
-| ground_current at 50 uA | at most 120 uA | at most 95 uA | 88.8 uA | tt | met, aim met |
+| psrr_100k_light, 100 kHz at 50 uA (project row) | at least 26 dB | | 26.37 dB | ss_hot | met |
+| psrr_1m at 5 mA (stretch) | at least 20 dB | printed, near 14 dB | 14.6 dB | ss_hot | not met |
+| accuracy, full line and load range, 10 samples | at most 12 mV | | 10.92 mV | ff_hot, sample 9 | met |
+| accuracy_3sigma, mean plus three sigma of 30 samples at ff_hot (project row) | at most 12 mV | at most 10 mV | 11.52 mV | ff_hot | met, aim missed |
+| undershoot, 0.1 to 5 mA in 200 ns | at most 200 mV | at most 150 mV | 139.3 mV | ss_hot | met, aim met |
+| ground_current at 50 uA | at most 120 uA | at most 100 uA | 95.8 uA | tt | met, aim met |
 | bias_startup | at most 2 us | | 1.47 us | ss_cold | met |
-| model_agreement, 100 kHz ripple of the model against the transistors | at most 3 dB | | 0.72 dB | ff_hot | met |
+| model_agreement, 100 kHz ripple of the model against the transistors at 50 uA and 5 mA | at most 3 dB | | 0.72 dB | ff_hot, 5 mA | met |
+| model_psrr_100k_light, the model's 100 kHz rejection at 50 uA (project row) | at least 26 dB | | 26.30 dB | ss_hot | met |
 | logic_bench, failures of the controller's bench | 0 | | 0 | RTL | met |
 | logic_reset, unknown outputs in reset | 0 | | 0 | RTL | met |
-| flow_setup_slack, ss_n40C_1v60 and ff_100C_1v95, 5% derate | at least 0 ns | | 9.70 ns | ss | met |
-| flow_hold_slack, same corners | at least 0 ns | | 0.109 ns | ff | met |
+| flow_setup_slack, ss_n40C_1v60 and ff_100C_1v95, 5% derate | at least 0 ns | | 0.332 ns | ss | met |
+| flow_hold_slack, same corners | at least 0 ns | | 0.143 ns | ff | met |
 | flow_route, routing violations | 0 | | 0 | routed | met |
 
-The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below vin and 0.24 V above the mirror's diode node (loop bench in the same run), so the error amplifier's gain is lowest there and its systematic offset is most of the error. The longer mirror raised that gain a little, which took the worst trimmed error over 100 samples at ff_hot from 11.85 to 9.76 mV, but not far enough for the aim. The ground current with resistors and capacitors low at tt, the other aim of this release, is 104.6 uA against 120 uA (`doc/crossings.rst`). The worst setup slack is set by the 10 ns bound that the flow's constraints give `en` and `bias_ok` to the synchroniser's clear pins.
+The startup row holds four power-ups at each corner. With two searches, as a part whose decisions are clear of its thresholds takes, `vout` is within 1% 8.5 to 11.1 us after `en`. The fourth case ramps the error amplifier's input skew through the calibration so that every search finds another code, and takes the four searches that the controller allows: 14.5 to 17.0 us. The ota bench's `.noise` estimate of the decision noise, 46 to 63 uV rms at the error amplifier's input against a trim step near 0.34 mV, gives a third search to about 15 to 21% of parts in silicon and a fourth to half of those.
 
-At 5 mA the boost costs ground current, which the specification does not bound: 622 uA at tt with the load excluded (startup bench, second power-up), against 88.8 uA at 50 uA. [doc/datasheet.rst](doc/datasheet.rst) breaks it down.
+The phase margin aim is missed at ss_cold in mismatch sample 4, the sample where the nulling resistor tracks the pass device worst (row rz_tracking, 41.6%, open). The accuracy aim is missed at ff_hot and 50 uA, where the gate sits 0.16 V below vin and 0.26 V above the mirror's diode node (loop bench in the same run), so the error amplifier's gain is lowest there and its systematic offset is most of the error. The larger I0 that holds the rejection at 50 uA raised that offset (design notes). The ground current at tt with resistors and capacitors low, the other aim of this release, is 113.1 uA against 120 uA (`signoff sim runs/crossings.toml startup --corner tt_rc_low` at commit 0bf1ba4). The flow bench's worst setup slack leaves out latch ends that borrow, and prints the largest borrowed time beside it, 1.08 ns at the slow corner.
 
-The ground current leaves out the controller, because d_cosim draws no supply current. The controller's leakage from the flow's power report at the typical corner (tt_025C_1v80) is 0.82 nW.
+At 5 mA the boost costs ground current, which the specification does not bound: 627 uA at tt with the load excluded (startup bench, second power-up), against 95.8 uA at 50 uA. [doc/datasheet.rst](doc/datasheet.rst) breaks it down.
 
-Each drawn block also has a configuration of its own in `signoff/`, which checks DRC and LVS and one row on its extracted netlist at tt, ss_cold and ff_hot. The areas are the figures of the same CI run:
+The ground current leaves out the controller, because d_cosim draws no supply current. The controller's leakage from the flow's power report at the typical corner (tt_025C_1v80) is 1.40 nW.
+
+Each drawn block also has a configuration of its own in `signoff/`, which checks DRC and LVS and one row on its extracted netlist at tt, ss_cold and ff_hot, and each was SIGNOFF PASS in the same CI run. The areas are the figures of that run:
 
 | Configuration | Row | Area |
 |---|---|---|
@@ -99,35 +103,35 @@ Each drawn block also has a configuration of its own in `signoff/`, which checks
 | `signoff/swaldo_comp.toml` | rz_tracking of the Miller network with the pass device's replica, at most 30% | 12942 um2 |
 | `signoff/swaldo_dac.toml` | dac_monotonic | 9686 um2 |
 
-Longer runs are recorded in `doc/`: 100 mismatch samples of the accuracy bench at each corner in `doc/accuracy_100.rst` (commit 2b353c1; worst trimmed error 9.76 mV at ff_hot, mean plus three sigma 10.32 mV there), and every bench where the corners cross in `doc/crossings.rst` (commit 2b353c1), where every miss is a row already open. Both were made with the circuits of the run above; only the trim bench's timing changed since.
+Longer runs are recorded in `doc/`: 100 mismatch samples of the accuracy bench at each corner in `doc/accuracy_100.rst` (commit 2b353c1; worst trimmed error 9.76 mV at ff_hot, mean plus three sigma 10.32 mV there), and every bench where the corners cross in `doc/crossings.rst` (commit 2b353c1), where every miss is a row already open. Both predate the larger I0 and the one-bit-per-clock search of this release, and have not been rerun for it.
 
 ## Simulation time
 
-Wall time of the tt run of each bench in the CI run of commit 2577293, from the times its deck and its log were written, while the run shared the 8 cores with its other benches. The accuracy figure is one mismatch sample.
+Wall time of the tt run of each bench in the CI run of commit 0bf1ba4, from the times its deck and its log were written, while the run shared the 8 cores with its other benches. The accuracy figure is one mismatch sample.
 
 | Bench | What it simulates | Runs in `signoff/swaldo.toml` | Wall time a run at tt |
 |---|---|---|---|
-| startup | three power-ups with the controller, each to 40 us after en: en at 50 uA, en at 5 mA, a 20 us rail ramp with the reference already up | 4 | 126 s |
-| loop | operating point, two AC injections and an Rz test current at each of six loads | 4, and 30 mismatch samples | 13 s |
-| psrr | AC on the supply at 5 mA | 4 | 3 s |
-| accuracy | calibration, then eight line and load plateaus, 54 us | 40, and 20 more samples at ff_hot | 59 s |
-| loadstep | 0.1 to 5 mA and back, 16 us | 4 | 31 s |
-| bias | supply ramp and en step from all nodes at zero | 4 | 7 s |
-| trim | six power-ups: as drawn and skewed +5 mV, each then stepped to 0.3, 1 and 5 mA; skewed -8 mV; the comparator moved ±3 sigma; the reference late | 4 | 275 s |
-| drift | the controller's search by operating points at -40 and 85 C, then regulation with each code | 4 | 7 s |
-| ota | error amplifier, open loop, with its bias and DAC | 4 | 48 s |
+| startup | four power-ups with the controller, each to 41 us after en: en at 50 uA, en at 5 mA, a 20 us rail ramp with the reference already up (to 60 us), and en at 50 uA with the input skew ramping through the calibration | 4 | 294 s |
+| loop | operating point, two AC injections and an Rz test current at each of six loads | 4, and 30 mismatch samples | 15 s |
+| psrr | AC on the supply at 5 mA and at 50 uA | 4 | 4 s |
+| accuracy | calibration, then eight line and load plateaus, 50 us | 40, and 20 more samples at ff_hot | 114 s |
+| loadstep | 0.1 to 5 mA and back, 16 us | 4 | 49 s |
+| bias | supply ramp and en step from all nodes at zero | 4 | 6 s |
+| trim | six power-ups: as drawn and skewed +5 mV, each then stepped to 0.3, 1 and 5 mA; skewed -8 mV; the comparator moved ±3 sigma; the reference late | 4 | 392 s |
+| drift | the controller's search at -40 and 85 C, each trial a 301 ns transient of the equaliser's release and the decision, then regulation with each code | 4 | 49 s |
+| ota | error amplifier, open loop, with its bias and DAC, and `.noise` of the decision | 4 | 55 s |
 | calsw | switch resistance sweeps | 4 | 1 s |
 | dac | all 64 codes at two output voltages | 4 | 3 s |
 | pass | gate sweep of the pass device with its boost replicas | 4, and 20 mismatch samples | 2 s |
-| model | block decks of the pass device and error amplifier, the model in Icarus, and the transistors with a 100 kHz supply tone | 4 | 63 s |
-| logic | the controller's testbench around the model and its reset test, in Icarus | 1 | 49 s |
-| flow | the controller through the OpenROAD flow, timed at two corners | 1 | 82 s |
+| model | block decks of the pass device and error amplifier, the model in Icarus, and the transistors with a 100 kHz supply tone, at 5 mA and 50 uA | 4 | 77 s |
+| logic | the controller's testbench around the model, with 2000 noisy power-ups, and its reset test, in Icarus | 1 | 55 s |
+| flow | the controller through the OpenROAD flow, timed at two corners | 1 | 131 s |
 
-The faults rerun the loop, psrr, ota, model and logic benches. In that run the spec check took 826 s and the faults 275 s, and the whole of `.ci/run` took about 20 minutes on 8 cores.
+The faults rerun the loop, psrr, ota, model and logic benches. In that run `make`, with the steps of `make test` before its first configuration, took about 4.4 minutes, the spec check 1340 s and the faults 258 s, and the whole of `.ci/run` took 1912 s, 32 minutes on 8 cores, against about 20 minutes that this release aimed for. The spec check is bound by its 160 bench runs, one thread each, whose wall times add up to 10,650 s on the 8 cores, and the accuracy bench's 60 calibrated runs take 6,290 s of that. About two thirds of the time points of an accuracy run fall in its calibration, where the clocked comparator and switches set the time step (a run at tt outside CI). The miss is listed in `signoff/pending`.
 
 ## Open items
 
-`signoff/pending` lists what is not met, each with its figure. The rows ota_gain, mirror_pole, rz_tracking and trim_comparator have the attempts recorded in `doc/design_notes.rst`. Row replica_ratio_mismatch misses by one sample of ten at ff_hot and 50 uA, where a replica of one finger spreads 7.5% in weak inversion. The quarter-ratio fault's model twin is caught by no row, because the boost supplies most of the tail at 5 mA. The stretch row psrr_1m and the comparator's 3-sigma case at the crossings of the corners stay open as well.
+`signoff/pending` lists what is not met, each with its figure. The rows ota_gain, mirror_pole, rz_tracking and trim_comparator have the attempts recorded in `doc/design_notes.rst`. Row replica_ratio_mismatch misses by one sample of ten at ff_hot and 50 uA, where a replica of one finger spreads 7.5% in weak inversion. The stretch row psrr_1m, the comparator's 3-sigma case at the crossings of the corners, the two aims missed above and the time of the whole CI run stay open as well.
 
 ## Repository
 
