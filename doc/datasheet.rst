@@ -1,7 +1,7 @@
 swaldo datasheet
 ================
 
-swaldo is a capless low-dropout regulator for the VCO and PLL supply of a 2.4 GHz radio, on SKY130. It holds 1.30 V from a 1.62 to 1.98 V rail for loads from 50 uA to 5 mA with 200 pF of on-chip MIM capacitance at its output, so it needs no pin or external capacitor. A five-transistor error amplifier drives a PMOS pass device, and the loop is Miller-compensated through a MOS nulling resistor that is biased from a replica of the pass current, so that its zero follows the output pole over the whole load range. The error amplifier's tail current also follows the load, so that the loop is fast and rejects the rail well at 5 mA while the regulator draws under 100 uA at 50 uA. At every rise of ``en``, and whenever the rail comes up with ``en`` high, a successive-approximation controller trims the error amplifier's offset with a 6-bit current DAC before the loop closes.
+swaldo is a capless low-dropout regulator for the VCO and PLL supply of a 2.4 GHz radio, on SKY130. It holds 1.30 V from a 1.62 to 1.98 V rail for loads from 50 uA to 5 mA with 200 pF of on-chip MIM capacitance at its output, so it needs no pin or external capacitor. A five-transistor error amplifier drives a PMOS pass device, and the loop is Miller-compensated through a MOS nulling resistor that is biased from a replica of the pass current, so that its zero follows the output pole over the whole load range. The error amplifier's tail current also follows the load, so that the loop is fast and rejects the rail well at 5 mA while the regulator draws under 100 uA at 50 uA at tt. At every rise of ``en``, and whenever the rail comes up with ``en`` high, a successive-approximation controller trims the error amplifier's offset with a 6-bit current DAC before the loop closes.
 
 Ports
 -----
