@@ -17,8 +17,8 @@ rcal cals cal 1k
 vlow lows 0 0
 rstrobe lows strobe 1k
 
-* Equalise for 50 ns at the start of each trial, as a trial's high phase does, so that the core's code
-* latches take the trial code, then release the output to integrate. eq stays low for the operating points.
+* Equalise for 50 ns at the start of each trial, as a trial's high phase does, so that the core's pass gates
+* load the trial code, then release the output to integrate. eq stays low for the operating points.
 veq eqs 0 dc 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 req eqs eq 1k
 vt5 t5s 0 0

@@ -200,11 +200,11 @@ The model disagreed by 4.75 dB at 50 uA and ff_hot
    The model's error amplifier had its output conductance (94 uS there) referred to the gate at 5 mA, which put about 36 uA on the gate at 50 uA. The model read 23.92 dB against the transistors' 28.67 dB, with its output at 1.419 V. The conductance is now referred to the gate that the load calls for, and the model bench compares the two at 50 uA as well as at 5 mA (0.90 dB at ff_hot).
 
 The model read 0.47 dB under the transistors at 50 uA
-   At ss_hot the model's rejection at 100 kHz and 50 uA was 25.90 dB against the transistors' 26.37 dB. A linearised copy of the model's equations put the light-load rejection almost wholly on gm1 over Cc, and three of the model's parameters were taken away from the circuit's operating point. The block runs held the pass device at 50 uA and 5 mA of its own current, while a 50 uA load draws 76 to 84 uA through it with the divider's current. gm1 followed one power law from I0 to the tail at 5 mA, which gave 348 uS at 50 uA where the block run reads 355 uS, because the input pair is nearer weak inversion close to I0. Cc was taken at 5 mA, 24.0 pF, against 23.6 pF at 50 uA, since the MOS resistor's capacitance moves with its bias. The block runs now hold the pass device at each load with the divider's current, the tail and gm1 follow a law on each side of their values at 50 uA, and Cc follows the load as Cgs does. The model then read 26.30 dB at ss_hot against the transistors' 26.37 dB, and the ripple error at 50 uA over the four corners fell to 0.04 to 0.25 dB, from 0.38 to 0.90 dB in the CI run of commit fd853ab. The error at 5 mA, 0.33 to 0.72 dB, did not move.
+   At ss_hot the model's rejection at 100 kHz and 50 uA was 25.90 dB against the transistors' 26.37 dB. A linearised copy of the model's equations put the light-load rejection almost wholly on gm1 over Cc, and three of the model's parameters were taken away from the circuit's operating point. The block runs held the pass device at 50 uA and 5 mA of its own current, while a 50 uA load draws 76 to 84 uA through it with the divider's current. gm1 followed one power law from I0 to the tail at 5 mA, which gave 348 uS at 50 uA where the block run reads 355 uS, because the input pair is nearer weak inversion close to I0. Cc was taken at 5 mA, 24.0 pF, against 23.6 pF at 50 uA, since the MOS resistor's capacitance moves with its bias. The block runs now hold the pass device at each load with the divider's current, the tail and gm1 follow a law on each side of their values at 50 uA, and Cc follows the load as Cgs does. The Miller network's bias chain draws a further I(Mp)/60 from ``vout``, which the block runs leave out: holding the pass device at the net current of both cells moved the model's figures by at most 0.04 dB at ss_hot and tt, so it was not kept. The model then read 26.30 dB at ss_hot against the transistors' 26.37 dB, and the ripple error at 50 uA over the four corners fell to 0.04 to 0.25 dB, from 0.38 to 0.90 dB in the CI run of commit fd853ab. The error at 5 mA, 0.33 to 0.72 dB, did not move.
 
 Adding a device moves every later mismatch draw
    A fourth device in the tail's reference changed the rz_tracking figure and the accuracy samples from one device list to the next, because each device's mismatch is drawn in order. Samples can be compared one by one only between netlists with the same devices.
 
 Kit latches made the controller's benches 1.5 times slower
-   The first CI run with the faster search took 45 minutes. Six sky130_fd_sc_hd__dlxtp_1 latches, with the delay and gate cells around them, added 146 transistors to the core's 813 and 21% more Newton iterations, and the accuracy bench at tt took 111 s against 72 s before the change (ngspice's ``rusage`` in a scratch copy of the deck: 40,366 against 33,363 iterations, 4731 against 3947 equations). A pass gate on each bit, which holds the code on the gates of its buffers for at most about 250 ns, replaced the latches, and the drift bench, whose decisions had been operating points, now equalises each trial for 50 ns and decides 250 ns after the release, as the controller does, because an operating point cannot load a held code. The accuracy bench also steps at most 50 ns in place of 20 ns, which printed the same figures to every digit at tt and ff_hot.
+   The first CI run with the faster search took 45 minutes. Six sky130_fd_sc_hd__dlxtp_1 latches, with the delay and gate cells around them, added 146 transistors to the core's 813 and 21% more Newton iterations, and the accuracy bench at tt took 111 s against 72 s before the change (ngspice's ``rusage`` in a scratch copy of the deck: 40,366 against 33,363 iterations, 4731 against 3947 equations). A pass gate on each bit, which holds the code on the gates of its buffers for at most about 250 ns, replaced the latches, and the drift bench, whose decisions had been operating points, now equalises each trial for 50 ns and decides 250 ns after the release, as the controller does, because an operating point cannot load a held code. The accuracy bench also steps at most 50 ns in place of 20 ns, which printed the same figures to every digit at tt and ff_hot. The model bench's run at 50 uA steps the model every 0.5 ns in place of 0.05 ns; with the block parameters of the CI run of commit 9901313 at ss_hot, Icarus gave 26.3017 dB at 0.5 ns and 26.3019 dB at 0.05 ns.
 

@@ -127,7 +127,7 @@ Wall time of the tt run of each bench in the CI run of commit 0bf1ba4, from the 
 | logic | the controller's testbench around the model, with 2000 noisy power-ups, and its reset test, in Icarus | 1 | 55 s |
 | flow | the controller through the OpenROAD flow, timed at two corners | 1 | 131 s |
 
-The faults rerun the loop, psrr, ota, model and logic benches. In that run `make`, with the steps of `make test` before its first configuration, took about 4.4 minutes, the spec check 1340 s and the faults 258 s, and the whole of `.ci/run` took 1912 s, 32 minutes on 8 cores, against about 20 minutes that this release aimed for. The spec check is bound by its 160 bench runs, one thread each, whose wall times add up to 10,650 s on the 8 cores, and the accuracy bench's 60 calibrated runs take 6,290 s of that. About two thirds of the time points of an accuracy run fall in its calibration, where the clocked comparator and switches set the time step (a run at tt outside CI). The miss is listed in `signoff/pending`. The CI run of commit c7c29bf, whose circuits and benches are the same, printed the same figures and took 1914 s.
+The faults rerun the loop, psrr, ota, model and logic benches. In that run `make`, with the steps of `make test` before its first configuration, took about 4.4 minutes, the spec check 1340 s and the faults 258 s, and the whole of `.ci/run` took 1912 s, 32 minutes on 8 cores, against about 20 minutes that this release aimed for. The spec check is bound by its 160 bench runs, one thread each, whose wall times add up to 10,650 s on the 8 cores, and the accuracy bench's 60 calibrated runs take 6,290 s of that. About two thirds of the time points of an accuracy run fall in its calibration, where the clocked comparator and switches set the time step (`signoff sim` of the accuracy bench at tt outside CI, on the circuits of commit 0bf1ba4). The miss is listed in `signoff/pending`. The CI run of commit c7c29bf, whose circuits and benches are the same, printed the same figures and took 1914 s.
 
 ## Open items
 
