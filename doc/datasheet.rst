@@ -47,6 +47,8 @@ Ports
      - vin levels
      - calibrated code, for test
 
+In ``swaldo_core``, join ``fb`` to ``sense`` and ``sel`` to ``inp``. They are separate ports only so that a testbench can break the loop or skew the error amplifier's input. ``sense`` is not a remote sense of ``vout``: tied to the load, it makes the loop hold ``vout`` at ``vref``, 1.20 V.
+
 Operating conditions
 --------------------
 

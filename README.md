@@ -59,6 +59,8 @@ These targets run outside CI:
 | ready | output | vin levels | calibrated and regulating |
 | trim[5:0] | output | vin levels | calibrated code, for test |
 
+In `swaldo_core`, join `fb` to `sense` and `sel` to `inp`. They are separate ports only so that a testbench can break the loop or skew the error amplifier's input. `sense` is not a remote sense of `vout`: tied to the load, it makes the loop hold `vout` at `vref`, 1.20 V.
+
 ## Results
 
 The figures below come from the CI run of commit 0bf1ba4 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run signoff/swaldo.toml` ended in SIGNOFF OPEN. "Worst" is over the four corners and the mismatch samples where a row has them, and the aims are the design review's, not locked limits.
